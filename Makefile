@@ -8,7 +8,8 @@ PY := $(VENV)/bin/python
 KR := $(VENV)/bin/keeperroute
 NPROC := $(shell nproc)
 CELLS := $(shell grep -v '^\#' cells/LIBRARY)
-SRC := $(wildcard keeperroute/*.py keeperroute/*/*.py)
+# the generator's sources (not sign-off or characterisation, which do not change a layout)
+SRC := $(wildcard keeperroute/*.py keeperroute/writers/*.py)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF_BUILT := $(CELLS:%=build/lef/%.lef)
 CHECKS := $(CELLS:%=build/check/%.ok)

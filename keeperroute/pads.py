@@ -91,7 +91,21 @@ class Planner:
         lic = t.licon.value
         out = []
         lo = row.pcon_y - ((row.pcon_y - 400) // STEP) * STEP
-        ys = list(range(lo, row.height - 400, STEP))
+        ys = set(range(lo, row.height - 400, STEP))
+        # plus the tightest positions next to the diffusions around the gate (licon.14 above
+        # an n band, licon.9 below a p band): the coarse grid alone can miss a channel that
+        # holds two staggered contacts with only a few nm to spare
+        g5 = t.grid.value
+        for d in self.diffs:
+            if d.x1 < gx - 700 or d.x0 > gx + 700:
+                continue
+            if d.net == "n":
+                y = d.y1 + t.pcon_space_ndiff.value + lic // 2
+                ys.add(-(-y // g5) * g5)
+            else:
+                y = d.y0 - t.pcon_space_pdiff.value - lic // 2
+                ys.add(y // g5 * g5)
+        ys = sorted(y for y in ys if 400 <= y <= row.height - 400)
         for dx in (0, -230, 230, -460, 460):
             px = (gx + dx) // t.grid.value * t.grid.value
             for py in ys:
@@ -170,11 +184,34 @@ class Planner:
         placed: list[Rect] = []
         steps = [0]
 
+        diff_licons = [r for r in self.fixed if r.layer == "licon"]
+
+        def npc_box(r: Rect) -> Rect:
+            e = self.t.npc_encl_pcon.value
+            return Rect("npc", r.x0 - e, r.y0 - e, r.x1 + e, r.y1 + e)
+
+        def npc_ok(c: Choice) -> bool:
+            """finish.npc_shapes merges npc boxes closer than npc.2 into their bounding box;
+            that box must keep licon.4 from every diffusion licon."""
+            mine = [npc_box(s) for s in c.shapes if s.layer == "licon"]
+            for a in mine:
+                for o in placed:
+                    if o.layer != "licon":
+                        continue
+                    b = npc_box(o)
+                    if gap(a, b) >= self.t.npc_space.value:
+                        continue
+                    m = Rect("npc", min(a.x0, b.x0), min(a.y0, b.y0), max(a.x1, b.x1), max(a.y1, b.y1))
+                    if any(gap(m, d) < self.t.licon_space_npc.value
+                           for d in self._near(m, diff_licons)):
+                        return False
+            return True
+
         def ok(c: Choice) -> bool:
             for s in c.shapes:
                 if self._clash(s, self._near(s, placed)):
                     return False
-            return True
+            return npc_ok(c)
 
         deepest = [0]
 

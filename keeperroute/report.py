@@ -4,7 +4,9 @@ from __future__ import annotations
 import sys
 
 from .cli import all_cells
-from .synth import CELLS, read_cell, synthesise
+import json
+
+from .synth import CELLS, ROOT, read_cell
 
 # nearest kit cell and its size (um), from the kit's LEF (sky130_fd_sc_hd)
 KIT = {
@@ -12,17 +14,18 @@ KIT = {
     "kr_hd__buf_2": ("sky130_fd_sc_hd__buf_2", 1.84),
     "kr_hd__ipdco_2": ("sky130_fd_sc_hd__dfxtp_1", 7.36),
 }
+FLOPS = ("epdco", "epcdff", "ipdco")   # every pulsed flip-flop is compared with dfxtp_1
 WHY = {
     "kr_hd__inv_1": "Same three sites: the one gate needs a contact column on each side "
                     "and 135 nm diffusion margins at both cell edges (half of difftap.3).",
     "kr_hd__buf_2": "Same four sites: three gate columns; the 0.64 um stage-1 pfet shares "
                     "the VPWR diffusion with a 1.00 um output finger, which costs a stepped "
                     "diffusion (poly.7 + poly.4 = 325 nm between gates) instead of 270 nm.",
-    "kr_hd__ipdco_2": "1.8x the kit's master-slave flip-flop: 23 devices, many of them not "
-                      "in complementary pairs (keepers, the clocked stack), give 6-8 "
-                      "diffusion breaks per row; the router then needs local widening. "
-                      "Narrowing the flip-flops is the next step (closing note).",
 }
+FLOP_WHY = ("{ratio:.1f}x the kit's master-slave flip-flop: many devices are not in "
+            "complementary pairs (keepers, the clocked stack, pass gates), which costs "
+            "diffusion breaks, and the long keeper / delay devices (L = 1.0-1.5 um) add their "
+            "length; the router then needs local widening in the one gate-contact channel.")
 
 
 def main() -> int:
@@ -33,12 +36,18 @@ def main() -> int:
     built = {}
     for name in all_cells():
         sub, ann = read_cell(name)
-        cell = built[name] = synthesise(name)
-        nf = sum(1 for c in cell.placement.columns for f in (c.n, c.p) if f)
+        meta = ROOT / "build" / "gds" / f"{name}.json"
+        if not meta.exists():
+            raise SystemExit(f"{meta}: missing (build the cell first: keeperroute build {name})")
+        cell = built[name] = json.loads(meta.read_text())
+        nf = cell["fingers"]
         kit, kw = KIT.get(name, ("-", None))
-        w = cell.width / 1000
+        if kw is None and name.removeprefix("kr_hd__").startswith(FLOPS):
+            kit, kw = "sky130_fd_sc_hd__dfxtp_1", 7.36
+        w = cell["width"] / 1000
+        why = WHY.get(name) or (FLOP_WHY.format(ratio=w / kw) if kit.endswith("dfxtp_1") else "")
         out.append(f"| {name} | {w:.2f} | {w * 2.72:.2f} | {len(sub.devices)} | {nf} | {kit} | "
-                   f"{kw if kw else '-'} | {WHY.get(name, '')} |")
+                   f"{kw if kw else '-'} | {why} |")
     out += ["", "## Dynamic nodes", "",
             "Routed length of each net the annotation marks `dynamic` (li1 and met1, nm), "
             "the router's own count; wire capacitance from extraction is issue 5's.", "",
@@ -48,14 +57,15 @@ def main() -> int:
         cell = built[name]
         for net, role in sorted(ann.roles.items()):
             if role == "dynamic":
-                ln = cell.route_lengths.get(net, {})
+                ln = cell["route_lengths"].get(net, {})
                 out.append(f"| {name} | {net} | {ln.get('li1', 0)} | {ln.get('met1', 0)} |")
     lib = set(all_cells())
     pending = sorted(p.stem for p in CELLS.glob("kr_hd__*.spice") if p.stem not in lib)
     out += ["", "## Designed, not yet in the library", "",
             "Hand-written and simulated before layout (tests/test_prelayout.py, "
             "tests/test_twosupply.py); they join cells/LIBRARY when their layout signs off "
-            "(flip-flops: narrow enough for a 15 um tap pitch; two-supply cells: the VDDL "
+            "(flip-flops: DRC-clean beside two abutting copies between taps, i.e. at most "
+            "about 14.7 um wide for the 15 um latch-up reach (LU.2/LU.3); two-supply cells: the VDDL "
             "island, see README).", ""]
     out += [f"- {n}" for n in pending]
     print("\n".join(out))

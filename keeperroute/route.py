@@ -67,6 +67,10 @@ class Router:
         lo, hi = 170, row.height - 170
         ys = set(range(row.pcon_y - ((row.pcon_y - lo) // step) * step, hi + 1, step))
         ys |= set(range(row.m1_y_offset, hi + 1, row.m1_y_pitch))
+        # and the centre of every li1 terminal no taller than a wire (gate contact pads that
+        # sit off the grid, against a diffusion), so that the router can enter it exactly
+        ys |= {(r.y0 + r.y1) // 2 for rs in terminals.values() for r in rs
+               if r.layer == "li1" and r.h <= t.li_width.value}
         self.ys = np.array(sorted(y for y in ys if lo <= y <= hi), dtype=np.int64)
         self.half = {"poly": t.poly_width.value // 2, "li1": t.li_width.value // 2, "met1": 85}
         self.edge = {"poly": row.poly_edge, "li1": row.li_edge, "met1": row.m1_edge}

@@ -11,6 +11,7 @@ from .cellgen import Cell, build_devices, route_cell
 from .errors import StageError
 from .finish import add_pins, base_layers, fill_gaps, fix_min_area, hvtp_shapes, npc_shapes
 from .fold import fold
+from .geom import gap
 from .lint import repair
 from .netlist import Subckt, read_subckt
 from .pads import plan_contacts
@@ -106,7 +107,16 @@ def _layout(name: str, pl, ann: Annotation, tech: Tech, row: Row) -> Cell:
         if c.p:
             gr = [r for r in dev.rects if r.layer == "diff" and r.x0 == c.x and r.net == "p"]
             (hvt_gates if c.p.model.endswith("_hvt") else lvt_gates).extend(gr)
-    rects += npc_shapes(rects, pl.width, tech, row) + hvtp_shapes(rects, hvt_gates, pl.width, tech, lvt_gates)
+    npc = npc_shapes(rects, pl.width, tech, row)
+    polys = [r for r in rects if r.layer == "poly"]
+    diff_licons = [r for r in rects if r.layer == "licon" and not any(p.contains(r) for p in polys)]
+    near = [d for d in diff_licons for b in npc if gap(b, d) < tech.licon_space_npc.value]
+    if near:   # merged npc reached a diffusion contact: try the next option
+        err = StageError("finish", f"{name}: npc within {tech.licon_space_npc.name} of the "
+                         f"diffusion contact at x={near[0].cx} y={near[0].cy}")
+        err.hot_x = [d.cx for d in near]
+        raise err
+    rects += npc + hvtp_shapes(rects, hvt_gates, pl.width, tech, lvt_gates)
     rects += base_layers(pl.width, tech, row)
     cell = Cell(name, pl.width, rects, placement=pl, route_lengths=res.lengths)
     add_pins(cell, ann, row)
@@ -120,4 +130,19 @@ def build(name: str, out_root: Path = ROOT, cells_dir: Path = CELLS) -> dict:
     cell = synthesise(name, cells_dir)
     gds = write_gds(cell, out_root / "build" / "gds" / f"{name}.gds")
     lef = write_lef(cell, out_root / "build" / "lef" / f"{name}.lef")
-    return {"cell": cell, "gds": gds, "lef": lef, "seconds": time.perf_counter() - t0}
+    secs = time.perf_counter() - t0
+    meta = write_meta(cell, out_root / "build" / "gds" / f"{name}.json", cells_dir, secs)
+    return {"cell": cell, "gds": gds, "lef": lef, "meta": meta, "seconds": secs}
+
+
+def write_meta(cell: Cell, path: Path, cells_dir: Path = CELLS, seconds: float = 0.0) -> Path:
+    """What the report needs from a synthesis (width, counts, routed lengths), written beside
+    the GDS so that the report does not lay the cell out again."""
+    import json
+    sub, _ = read_cell(cell.name, cells_dir)
+    nf = sum(1 for c in cell.placement.columns for f in (c.n, c.p) if f)
+    data = {"cell": cell.name, "width": cell.width, "transistors": len(sub.devices),
+            "fingers": nf, "route_lengths": cell.route_lengths, "seconds": round(seconds, 1)}
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    return path

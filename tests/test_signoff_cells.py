@@ -21,7 +21,16 @@ OUT = ROOT / "build" / "damage"
 
 @pytest.fixture(scope="module")
 def built():
-    return {c: build(c)["gds"] for c in all_cells()}
+    """The library's GDS as `make` built them (make test builds them first); a cell whose
+    GDS is missing or older than its sources is laid out again."""
+    out = {}
+    for c in all_cells():
+        gds = ROOT / "build" / "gds" / f"{c}.gds"
+        srcs = [CELLS / f"{c}.spice", CELLS / f"{c}.toml", *(ROOT / "keeperroute").rglob("*.py")]
+        if not gds.exists() or gds.stat().st_mtime < max(p.stat().st_mtime for p in srcs):
+            gds = build(c)["gds"]
+        out[c] = gds
+    return out
 
 
 def _internal_met1(gds, cell) -> bool:

@@ -14,7 +14,7 @@ MACRO kr_hd__buf_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.305 1.075 0.635 1.245 ;
+        RECT 0.305 1.080 0.635 1.250 ;
     END
   END A
   PIN VGND
@@ -74,10 +74,10 @@ MACRO kr_hd__buf_2
         RECT 0.620 0.000 0.790 0.630 ;
         RECT 0.620 1.500 0.790 1.670 ;
         RECT 0.620 1.980 0.790 2.720 ;
-        RECT 0.860 1.075 1.030 1.275 ;
-        RECT 0.860 1.075 1.450 1.245 ;
+        RECT 0.860 1.080 1.030 1.275 ;
+        RECT 0.860 1.080 1.450 1.250 ;
         RECT 0.860 1.105 1.030 1.275 ;
-        RECT 1.200 1.075 1.530 1.245 ;
+        RECT 1.200 1.080 1.530 1.250 ;
         RECT 1.490 0.000 1.660 0.745 ;
         RECT 1.490 1.630 1.660 2.720 ;
       LAYER met1 ;

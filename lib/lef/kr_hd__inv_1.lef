@@ -14,7 +14,7 @@ MACRO kr_hd__inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.525 1.075 0.855 1.245 ;
+        RECT 0.525 1.080 0.855 1.250 ;
     END
   END A
   PIN VGND

@@ -14,16 +14,17 @@ MACRO kr_hd__ipdco_2
     USE CLOCK ;
     PORT
       LAYER li1 ;
-        RECT 4.750 1.075 5.080 1.245 ;
-        RECT 4.830 1.075 5.000 1.245 ;
-        RECT 9.370 1.160 9.540 1.615 ;
-        RECT 9.370 1.160 9.975 1.330 ;
-        RECT 9.370 1.445 9.540 1.615 ;
-        RECT 9.730 1.160 10.060 1.330 ;
-        RECT 9.805 1.160 10.435 1.330 ;
-        RECT 10.265 1.160 10.435 1.415 ;
-        RECT 10.265 1.245 10.875 1.415 ;
-        RECT 10.625 1.245 10.955 1.415 ;
+        RECT 4.865 1.080 5.195 1.250 ;
+        RECT 4.945 1.080 5.115 1.250 ;
+        RECT 5.665 1.330 5.835 1.500 ;
+        RECT 5.665 1.330 5.835 1.955 ;
+        RECT 5.665 1.785 5.835 1.955 ;
+        RECT 9.380 1.585 9.550 1.755 ;
+        RECT 9.380 1.585 9.865 1.755 ;
+        RECT 9.615 1.160 9.945 1.330 ;
+        RECT 9.695 1.160 9.865 1.755 ;
+        RECT 9.695 1.245 10.760 1.415 ;
+        RECT 10.510 1.245 10.840 1.415 ;
     END
   END CLK
   PIN D
@@ -31,7 +32,7 @@ MACRO kr_hd__ipdco_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 6.550 1.160 6.880 1.330 ;
+        RECT 6.665 1.160 6.995 1.330 ;
     END
   END D
   PIN Q
@@ -39,10 +40,10 @@ MACRO kr_hd__ipdco_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.695 0.415 0.865 0.745 ;
-        RECT 0.695 0.425 0.865 0.595 ;
-        RECT 0.695 1.630 0.865 2.300 ;
-        RECT 0.695 2.125 0.865 2.295 ;
+        RECT 0.810 0.415 0.980 0.745 ;
+        RECT 0.810 0.425 0.980 0.595 ;
+        RECT 0.810 1.630 0.980 2.300 ;
+        RECT 0.810 2.125 0.980 2.295 ;
     END
   END Q
   PIN VGND
@@ -83,241 +84,231 @@ MACRO kr_hd__ipdco_2
       LAYER li1 ;
         RECT 0.000 -0.085 13.340 0.085 ;
         RECT 0.000 2.635 13.340 2.805 ;
-        RECT 0.275 0.000 0.445 0.745 ;
-        RECT 0.275 1.630 0.445 2.720 ;
-        RECT 0.405 1.075 0.735 1.245 ;
-        RECT 0.485 1.075 1.075 1.245 ;
-        RECT 0.905 1.075 1.075 1.415 ;
-        RECT 0.905 1.245 1.075 1.415 ;
-        RECT 1.115 0.000 1.285 0.745 ;
-        RECT 1.115 1.630 1.285 2.720 ;
-        RECT 1.245 1.075 1.575 1.245 ;
-        RECT 1.325 1.075 2.225 1.245 ;
-        RECT 1.535 0.415 1.705 0.745 ;
-        RECT 1.535 0.565 1.705 0.735 ;
-        RECT 1.535 1.630 1.705 2.300 ;
-        RECT 1.535 1.670 1.705 1.840 ;
-        RECT 1.535 1.670 2.435 1.840 ;
-        RECT 2.055 0.425 2.225 0.595 ;
-        RECT 2.055 0.425 2.225 1.245 ;
-        RECT 2.055 2.090 2.225 2.720 ;
-        RECT 2.185 1.585 2.515 1.755 ;
-        RECT 2.265 1.585 2.435 1.755 ;
-        RECT 2.265 1.585 2.435 1.840 ;
-        RECT 2.415 0.000 2.585 0.630 ;
-        RECT 2.415 0.820 2.585 0.990 ;
-        RECT 2.415 0.820 2.585 1.160 ;
-        RECT 2.415 0.990 3.220 1.160 ;
-        RECT 2.475 2.090 2.645 2.420 ;
-        RECT 2.475 2.125 2.645 2.295 ;
-        RECT 2.760 0.425 2.930 0.595 ;
-        RECT 2.760 0.425 3.665 0.595 ;
-        RECT 2.760 0.990 2.930 1.615 ;
-        RECT 2.760 1.445 2.930 1.615 ;
-        RECT 2.970 0.990 3.300 1.160 ;
-        RECT 3.050 1.785 3.220 2.295 ;
-        RECT 3.050 1.785 3.665 1.955 ;
-        RECT 3.050 2.125 3.220 2.295 ;
-        RECT 3.495 0.425 3.665 0.905 ;
-        RECT 3.495 0.425 4.110 0.595 ;
-        RECT 3.495 0.735 3.665 0.905 ;
-        RECT 3.495 1.785 3.665 1.955 ;
-        RECT 3.870 1.075 4.200 1.245 ;
-        RECT 3.940 0.300 4.110 0.630 ;
-        RECT 3.940 1.075 4.110 1.245 ;
-        RECT 4.200 1.630 4.370 2.300 ;
-        RECT 4.200 1.785 4.370 1.955 ;
-        RECT 4.620 0.415 4.790 0.745 ;
-        RECT 4.620 1.630 4.790 2.720 ;
-        RECT 5.065 0.000 5.235 0.630 ;
-        RECT 5.065 1.445 5.235 1.615 ;
-        RECT 5.065 1.445 5.235 1.925 ;
-        RECT 5.065 1.755 6.560 1.925 ;
-        RECT 5.650 0.990 5.980 1.160 ;
+        RECT 0.390 0.000 0.560 0.745 ;
+        RECT 0.390 1.630 0.560 2.720 ;
+        RECT 0.520 1.080 0.850 1.250 ;
+        RECT 0.600 1.080 0.770 1.250 ;
+        RECT 1.230 0.000 1.400 0.745 ;
+        RECT 1.230 1.630 1.400 2.720 ;
+        RECT 1.360 1.080 1.690 1.250 ;
+        RECT 1.440 1.080 2.340 1.250 ;
+        RECT 1.650 0.415 1.820 0.745 ;
+        RECT 1.650 0.565 1.820 0.735 ;
+        RECT 1.650 1.630 1.820 2.300 ;
+        RECT 1.650 1.785 1.820 1.955 ;
+        RECT 2.170 0.425 2.340 0.595 ;
+        RECT 2.170 0.425 2.340 1.250 ;
+        RECT 2.170 2.090 2.340 2.720 ;
+        RECT 2.300 1.585 2.630 1.755 ;
+        RECT 2.380 1.585 3.045 1.755 ;
+        RECT 2.530 0.000 2.700 0.630 ;
+        RECT 2.530 0.820 2.700 0.990 ;
+        RECT 2.530 0.820 2.700 1.160 ;
+        RECT 2.530 0.990 3.335 1.160 ;
+        RECT 2.590 2.090 2.760 2.420 ;
+        RECT 2.590 2.125 2.760 2.295 ;
+        RECT 2.875 1.160 3.165 1.245 ;
+        RECT 2.875 1.245 3.610 1.330 ;
+        RECT 2.875 1.330 3.045 1.755 ;
+        RECT 2.875 1.330 3.780 1.500 ;
+        RECT 2.875 1.585 3.045 1.755 ;
+        RECT 3.085 0.990 3.415 1.160 ;
+        RECT 3.165 0.425 3.335 0.595 ;
+        RECT 3.165 0.425 3.780 0.595 ;
+        RECT 3.165 0.990 3.335 1.245 ;
+        RECT 3.165 1.075 3.780 1.245 ;
+        RECT 3.610 0.425 3.780 0.905 ;
+        RECT 3.610 0.735 3.780 0.905 ;
+        RECT 3.610 1.075 3.780 1.500 ;
+        RECT 3.985 1.080 4.315 1.250 ;
+        RECT 4.055 0.300 4.225 0.630 ;
+        RECT 4.055 0.425 4.225 0.595 ;
+        RECT 4.055 1.080 4.225 1.250 ;
+        RECT 4.315 1.630 4.485 2.300 ;
+        RECT 4.315 2.125 4.485 2.295 ;
+        RECT 4.735 0.415 4.905 0.745 ;
+        RECT 4.735 1.630 4.905 2.720 ;
+        RECT 5.180 0.000 5.350 0.630 ;
         RECT 5.665 0.425 5.835 0.595 ;
-        RECT 5.665 0.425 6.560 0.595 ;
-        RECT 5.665 0.990 5.835 1.585 ;
-        RECT 5.665 1.415 5.835 1.585 ;
-        RECT 6.390 0.300 6.560 0.630 ;
-        RECT 6.390 0.425 6.560 0.595 ;
-        RECT 6.390 1.755 6.560 2.295 ;
-        RECT 6.390 1.785 6.560 1.955 ;
-        RECT 6.390 2.125 7.240 2.295 ;
+        RECT 5.665 0.425 6.675 0.595 ;
+        RECT 5.765 0.990 6.095 1.160 ;
+        RECT 5.845 0.820 6.015 1.160 ;
+        RECT 5.845 0.820 6.675 0.990 ;
+        RECT 6.125 0.425 6.295 0.595 ;
+        RECT 6.125 1.330 6.295 1.500 ;
+        RECT 6.125 1.330 6.295 2.295 ;
+        RECT 6.125 2.125 7.125 2.295 ;
+        RECT 6.505 0.300 6.675 0.630 ;
+        RECT 6.505 0.425 6.675 0.595 ;
+        RECT 6.505 0.820 6.675 0.990 ;
         RECT 6.955 0.415 7.125 0.745 ;
         RECT 6.955 0.565 7.125 0.935 ;
         RECT 6.955 0.765 7.125 0.935 ;
-        RECT 7.070 2.090 7.240 2.420 ;
-        RECT 7.200 1.585 7.530 1.755 ;
-        RECT 7.280 1.445 7.450 1.615 ;
-        RECT 7.280 1.445 7.555 1.615 ;
-        RECT 7.280 1.585 7.555 1.755 ;
-        RECT 7.385 1.160 7.555 1.755 ;
-        RECT 7.385 1.160 8.180 1.330 ;
-        RECT 7.490 0.415 7.660 0.745 ;
-        RECT 7.490 0.425 7.660 0.595 ;
-        RECT 7.490 2.090 7.660 2.720 ;
-        RECT 7.750 1.500 7.920 1.925 ;
-        RECT 7.750 1.500 8.390 1.670 ;
-        RECT 7.750 1.755 7.920 1.925 ;
-        RECT 8.010 0.300 8.180 0.630 ;
-        RECT 8.010 0.425 8.180 1.330 ;
-        RECT 8.010 2.090 8.180 2.420 ;
-        RECT 8.010 2.125 8.180 2.295 ;
-        RECT 8.140 1.500 8.470 1.670 ;
-        RECT 8.220 1.500 9.120 1.670 ;
-        RECT 8.430 2.090 8.600 2.720 ;
-        RECT 8.455 0.000 8.625 0.630 ;
-        RECT 8.615 1.075 8.945 1.245 ;
-        RECT 8.695 1.075 8.865 1.275 ;
-        RECT 8.695 1.105 8.865 1.275 ;
-        RECT 8.925 0.415 9.095 0.745 ;
-        RECT 8.925 0.425 9.095 0.595 ;
-        RECT 8.950 1.500 9.120 2.180 ;
-        RECT 8.950 1.975 9.120 2.305 ;
-        RECT 9.370 1.975 9.540 2.720 ;
+        RECT 6.955 2.090 7.125 2.420 ;
+        RECT 6.955 2.125 7.125 2.295 ;
+        RECT 7.085 1.660 7.415 1.830 ;
+        RECT 7.165 1.160 7.335 1.830 ;
+        RECT 7.165 1.160 8.295 1.330 ;
+        RECT 7.165 1.660 7.335 1.840 ;
+        RECT 7.165 1.670 7.920 1.840 ;
+        RECT 7.375 0.415 7.545 0.745 ;
+        RECT 7.375 0.425 7.545 0.595 ;
+        RECT 7.375 1.160 7.545 1.330 ;
+        RECT 7.375 2.090 7.545 2.720 ;
+        RECT 7.750 1.670 7.920 2.010 ;
+        RECT 7.750 1.840 8.295 2.010 ;
+        RECT 8.125 0.300 8.295 0.630 ;
+        RECT 8.125 0.425 8.295 1.330 ;
+        RECT 8.125 1.840 8.295 2.265 ;
+        RECT 8.125 2.090 8.295 2.420 ;
+        RECT 8.255 1.500 8.585 1.670 ;
+        RECT 8.335 1.500 9.095 1.670 ;
+        RECT 8.545 2.090 8.715 2.720 ;
+        RECT 8.570 0.000 8.740 0.630 ;
+        RECT 8.730 1.075 9.060 1.245 ;
+        RECT 8.810 1.075 8.980 1.275 ;
+        RECT 8.810 1.105 8.980 1.275 ;
+        RECT 8.925 1.500 9.095 2.180 ;
+        RECT 8.925 2.010 9.235 2.180 ;
+        RECT 9.040 0.415 9.210 0.745 ;
+        RECT 9.040 0.425 9.210 0.595 ;
+        RECT 9.065 1.975 9.235 2.305 ;
+        RECT 9.065 2.125 9.235 2.295 ;
         RECT 9.485 0.415 9.655 0.745 ;
         RECT 9.485 0.565 9.655 0.935 ;
         RECT 9.485 0.765 9.655 0.935 ;
-        RECT 9.920 1.755 10.250 1.925 ;
-        RECT 10.020 0.415 10.190 0.745 ;
-        RECT 10.020 0.425 10.190 0.595 ;
-        RECT 10.020 1.670 10.190 1.925 ;
-        RECT 10.020 1.670 11.345 1.840 ;
-        RECT 10.150 1.670 10.320 1.840 ;
-        RECT 10.465 0.000 10.635 0.630 ;
-        RECT 10.495 2.090 10.665 2.720 ;
-        RECT 10.915 0.300 11.085 0.630 ;
-        RECT 10.915 0.425 11.085 0.595 ;
-        RECT 10.915 2.090 11.085 2.420 ;
-        RECT 10.915 2.125 11.085 2.295 ;
-        RECT 11.175 1.670 11.345 1.925 ;
-        RECT 11.175 1.755 11.345 1.925 ;
-        RECT 11.435 0.000 11.605 0.630 ;
-        RECT 11.435 2.090 11.605 2.720 ;
-        RECT 11.565 1.245 11.895 1.415 ;
-        RECT 11.645 1.245 11.815 1.415 ;
-        RECT 11.855 0.300 12.025 0.630 ;
-        RECT 11.855 0.425 12.025 0.595 ;
-        RECT 11.855 1.755 12.025 2.265 ;
-        RECT 11.855 1.755 12.275 1.925 ;
-        RECT 11.855 2.090 12.025 2.420 ;
-        RECT 12.105 1.105 12.275 1.275 ;
-        RECT 12.105 1.105 12.275 1.925 ;
-        RECT 12.375 0.300 12.545 0.630 ;
-        RECT 12.375 0.425 12.545 0.595 ;
-        RECT 12.375 2.090 12.545 2.420 ;
-        RECT 12.375 2.125 12.675 2.295 ;
-        RECT 12.505 2.125 12.675 2.295 ;
-        RECT 12.555 1.245 12.885 1.415 ;
-        RECT 12.635 1.245 12.805 1.415 ;
-        RECT 12.895 0.000 13.065 0.630 ;
-        RECT 12.895 2.090 13.065 2.720 ;
+        RECT 9.485 1.975 9.655 2.720 ;
+        RECT 9.905 0.415 10.075 0.745 ;
+        RECT 9.905 0.425 10.075 0.595 ;
+        RECT 10.035 1.660 10.365 1.830 ;
+        RECT 10.115 1.660 10.285 1.830 ;
+        RECT 10.115 1.660 12.430 1.830 ;
+        RECT 10.350 0.000 10.520 0.630 ;
+        RECT 10.380 2.090 10.550 2.720 ;
+        RECT 10.800 0.300 10.970 0.630 ;
+        RECT 10.800 0.425 10.970 0.595 ;
+        RECT 10.800 2.090 10.970 2.420 ;
+        RECT 10.800 2.125 10.970 2.295 ;
+        RECT 11.320 0.000 11.490 0.630 ;
+        RECT 11.320 2.090 11.490 2.720 ;
+        RECT 11.450 1.245 11.780 1.415 ;
+        RECT 11.530 1.245 11.700 1.415 ;
+        RECT 11.530 1.245 12.170 1.415 ;
+        RECT 11.740 0.300 11.910 0.630 ;
+        RECT 11.740 0.425 11.910 0.595 ;
+        RECT 11.740 2.090 11.910 2.420 ;
+        RECT 11.740 2.125 11.910 2.295 ;
+        RECT 12.000 1.245 12.170 1.415 ;
+        RECT 12.260 0.300 12.430 0.630 ;
+        RECT 12.260 0.425 12.560 0.595 ;
+        RECT 12.260 1.585 12.430 2.265 ;
+        RECT 12.260 1.585 13.195 1.755 ;
+        RECT 12.260 2.090 12.430 2.420 ;
+        RECT 12.390 0.425 12.560 0.990 ;
+        RECT 12.390 0.820 13.195 0.990 ;
+        RECT 12.440 1.245 12.770 1.415 ;
+        RECT 12.520 1.245 12.690 1.415 ;
+        RECT 12.780 0.000 12.950 0.630 ;
+        RECT 12.780 2.090 12.950 2.720 ;
+        RECT 13.025 0.820 13.195 1.755 ;
       LAYER met1 ;
         RECT 0.145 0.425 0.315 2.295 ;
-        RECT 0.145 0.425 0.865 0.595 ;
-        RECT 0.145 2.125 0.865 2.295 ;
-        RECT 0.635 0.395 0.925 0.625 ;
-        RECT 0.635 2.095 0.925 2.325 ;
-        RECT 0.845 1.215 1.135 1.445 ;
-        RECT 0.905 1.245 1.075 1.615 ;
-        RECT 0.905 1.445 1.705 1.615 ;
-        RECT 1.475 0.535 1.765 0.765 ;
-        RECT 1.475 1.615 1.535 1.640 ;
-        RECT 1.475 1.640 1.765 1.870 ;
-        RECT 1.535 0.565 1.705 0.935 ;
-        RECT 1.535 0.765 2.585 0.935 ;
-        RECT 1.535 1.445 1.705 1.840 ;
-        RECT 1.995 0.395 2.285 0.625 ;
-        RECT 2.055 0.425 2.930 0.595 ;
-        RECT 2.205 1.555 2.495 1.785 ;
-        RECT 2.265 1.445 2.435 1.755 ;
-        RECT 2.265 1.445 2.930 1.615 ;
-        RECT 2.355 0.790 2.645 1.020 ;
-        RECT 2.415 0.765 2.585 0.990 ;
-        RECT 2.415 2.095 2.705 2.325 ;
-        RECT 2.475 2.125 3.220 2.295 ;
-        RECT 2.700 0.395 2.990 0.625 ;
-        RECT 2.700 1.415 2.990 1.645 ;
-        RECT 2.990 2.095 3.280 2.325 ;
-        RECT 3.435 0.705 3.725 0.935 ;
-        RECT 3.435 1.755 3.725 1.985 ;
-        RECT 3.495 0.735 3.665 1.955 ;
-        RECT 3.495 1.785 3.665 1.955 ;
-        RECT 3.495 1.785 4.370 1.955 ;
-        RECT 3.880 1.045 4.170 1.275 ;
-        RECT 3.940 1.075 4.110 1.275 ;
-        RECT 3.940 1.105 4.580 1.275 ;
-        RECT 4.140 1.755 4.430 1.985 ;
-        RECT 4.410 0.425 4.580 1.275 ;
-        RECT 4.410 0.425 5.835 0.595 ;
-        RECT 4.410 1.105 4.580 1.615 ;
-        RECT 4.410 1.445 5.235 1.615 ;
-        RECT 4.770 1.045 5.060 1.275 ;
-        RECT 4.830 0.765 5.000 1.245 ;
-        RECT 4.830 0.765 6.680 0.935 ;
-        RECT 5.000 0.935 5.060 1.045 ;
-        RECT 5.005 1.415 5.295 1.645 ;
+        RECT 0.145 0.425 0.980 0.595 ;
+        RECT 0.145 2.125 0.980 2.295 ;
+        RECT 0.495 1.105 0.665 1.955 ;
+        RECT 0.495 1.105 0.770 1.275 ;
+        RECT 0.495 1.785 1.820 1.955 ;
+        RECT 0.540 1.050 0.830 1.280 ;
+        RECT 0.600 1.080 0.770 1.275 ;
+        RECT 0.750 0.395 1.040 0.625 ;
+        RECT 0.750 2.095 1.040 2.325 ;
+        RECT 1.590 0.535 1.880 0.765 ;
+        RECT 1.590 1.755 1.880 1.985 ;
+        RECT 1.650 0.565 1.820 0.935 ;
+        RECT 1.650 0.765 2.700 0.935 ;
+        RECT 1.650 1.785 3.045 1.955 ;
+        RECT 2.110 0.395 2.400 0.625 ;
+        RECT 2.170 0.425 4.225 0.595 ;
+        RECT 2.470 0.790 2.760 1.020 ;
+        RECT 2.530 0.765 2.700 0.990 ;
+        RECT 2.530 2.095 2.820 2.325 ;
+        RECT 2.590 2.125 3.780 2.295 ;
+        RECT 2.815 1.555 3.105 1.785 ;
+        RECT 2.875 1.585 3.045 1.955 ;
+        RECT 3.105 0.395 3.395 0.625 ;
+        RECT 3.165 0.425 3.335 0.595 ;
+        RECT 3.550 0.595 3.840 0.705 ;
+        RECT 3.550 0.705 3.840 0.935 ;
+        RECT 3.610 0.735 3.780 2.295 ;
+        RECT 3.610 2.125 4.485 2.295 ;
+        RECT 3.625 0.525 3.770 0.670 ;
+        RECT 3.995 0.395 4.285 0.625 ;
+        RECT 3.995 1.050 4.285 1.280 ;
+        RECT 4.055 0.765 4.225 1.250 ;
+        RECT 4.055 0.765 4.800 0.935 ;
+        RECT 4.225 0.935 4.285 1.050 ;
+        RECT 4.255 2.095 4.545 2.325 ;
+        RECT 4.630 0.425 4.800 0.935 ;
+        RECT 4.630 0.425 5.835 0.595 ;
+        RECT 4.885 1.050 5.175 1.280 ;
+        RECT 4.945 1.080 5.115 1.275 ;
+        RECT 4.945 1.105 5.835 1.275 ;
         RECT 5.605 0.395 5.895 0.625 ;
-        RECT 5.605 1.385 5.895 1.615 ;
-        RECT 5.665 1.415 5.835 1.615 ;
-        RECT 5.665 1.445 5.835 2.295 ;
-        RECT 5.665 1.445 7.450 1.615 ;
-        RECT 5.665 2.125 8.180 2.295 ;
-        RECT 6.330 0.395 6.620 0.625 ;
-        RECT 6.330 1.755 6.620 1.985 ;
-        RECT 6.390 0.425 7.660 0.595 ;
-        RECT 6.390 1.785 7.920 1.955 ;
-        RECT 6.510 0.765 6.680 1.275 ;
-        RECT 6.510 1.105 8.495 1.275 ;
+        RECT 5.605 1.275 5.665 1.300 ;
+        RECT 5.605 1.300 5.895 1.530 ;
+        RECT 5.605 1.755 5.895 1.985 ;
+        RECT 5.665 1.105 5.835 1.500 ;
+        RECT 5.665 1.785 9.550 1.955 ;
+        RECT 6.065 0.395 6.355 0.625 ;
+        RECT 6.065 1.300 6.355 1.530 ;
+        RECT 6.125 0.425 6.295 1.500 ;
+        RECT 6.355 0.395 6.445 0.625 ;
+        RECT 6.445 0.395 6.735 0.625 ;
+        RECT 6.445 0.790 6.735 1.020 ;
+        RECT 6.505 0.425 7.545 0.595 ;
+        RECT 6.505 0.820 6.675 1.275 ;
+        RECT 6.505 1.105 7.545 1.275 ;
+        RECT 6.675 1.020 6.735 1.105 ;
         RECT 6.895 0.735 7.185 0.965 ;
+        RECT 6.895 2.095 7.185 2.325 ;
         RECT 6.955 0.765 9.655 0.935 ;
-        RECT 7.220 1.415 7.510 1.645 ;
-        RECT 7.430 0.395 7.720 0.625 ;
-        RECT 7.690 1.725 7.980 1.955 ;
-        RECT 7.750 1.755 7.920 1.955 ;
-        RECT 7.950 2.095 8.240 2.325 ;
-        RECT 8.325 1.105 8.495 1.615 ;
-        RECT 8.325 1.445 9.540 1.615 ;
-        RECT 8.635 1.075 8.925 1.305 ;
-        RECT 8.695 1.105 10.320 1.275 ;
-        RECT 8.865 0.395 9.155 0.625 ;
-        RECT 8.925 0.425 10.190 0.595 ;
-        RECT 9.310 1.415 9.600 1.645 ;
+        RECT 6.955 2.125 9.235 2.295 ;
+        RECT 7.315 0.395 7.605 0.625 ;
+        RECT 7.315 1.130 7.605 1.360 ;
+        RECT 7.375 1.105 7.545 1.330 ;
+        RECT 8.750 1.075 9.040 1.305 ;
+        RECT 8.810 1.105 10.285 1.275 ;
+        RECT 8.980 0.395 9.270 0.625 ;
+        RECT 9.005 2.095 9.295 2.325 ;
+        RECT 9.040 0.425 10.075 0.595 ;
+        RECT 9.320 1.555 9.610 1.785 ;
+        RECT 9.380 1.585 9.550 1.955 ;
         RECT 9.425 0.735 9.715 0.965 ;
-        RECT 9.960 0.395 10.250 0.625 ;
-        RECT 10.090 1.640 10.380 1.870 ;
-        RECT 10.150 1.105 10.320 1.840 ;
-        RECT 10.600 1.105 10.770 2.295 ;
-        RECT 10.600 1.105 11.085 1.275 ;
-        RECT 10.600 2.125 11.085 2.295 ;
-        RECT 10.770 2.095 10.855 2.125 ;
-        RECT 10.855 0.395 11.145 0.625 ;
-        RECT 10.855 2.095 11.145 2.325 ;
-        RECT 10.915 0.425 11.085 1.275 ;
-        RECT 10.915 1.105 11.815 1.275 ;
-        RECT 11.115 1.725 11.405 1.955 ;
-        RECT 11.175 1.755 11.345 1.955 ;
-        RECT 11.175 1.785 11.710 1.955 ;
-        RECT 11.540 1.785 11.710 2.295 ;
-        RECT 11.540 2.125 12.675 2.295 ;
-        RECT 11.585 1.215 11.875 1.445 ;
-        RECT 11.645 1.105 11.815 1.415 ;
-        RECT 11.795 0.395 12.085 0.625 ;
-        RECT 11.855 0.425 12.025 0.935 ;
-        RECT 11.855 0.765 12.275 0.935 ;
-        RECT 12.025 0.625 12.085 0.765 ;
-        RECT 12.045 0.935 12.105 1.075 ;
-        RECT 12.045 1.075 12.335 1.305 ;
-        RECT 12.105 0.765 12.275 1.275 ;
-        RECT 12.105 1.105 12.275 1.275 ;
-        RECT 12.105 1.105 12.805 1.275 ;
-        RECT 12.315 0.395 12.605 0.625 ;
-        RECT 12.375 0.425 13.195 0.595 ;
-        RECT 12.445 2.095 12.735 2.325 ;
-        RECT 12.505 2.125 13.195 2.295 ;
-        RECT 12.575 1.215 12.865 1.445 ;
-        RECT 12.635 1.105 12.805 1.415 ;
-        RECT 13.025 0.425 13.195 2.295 ;
+        RECT 9.845 0.395 10.135 0.625 ;
+        RECT 10.055 1.630 10.345 1.860 ;
+        RECT 10.115 1.105 10.285 1.830 ;
+        RECT 10.740 0.395 11.030 0.625 ;
+        RECT 10.740 2.095 11.030 2.325 ;
+        RECT 10.800 0.425 11.355 0.595 ;
+        RECT 10.800 2.125 11.230 2.295 ;
+        RECT 11.030 2.095 11.060 2.125 ;
+        RECT 11.060 1.445 11.230 2.295 ;
+        RECT 11.060 1.445 11.700 1.615 ;
+        RECT 11.185 0.425 11.355 0.935 ;
+        RECT 11.185 0.765 12.170 0.935 ;
+        RECT 11.470 1.215 11.760 1.445 ;
+        RECT 11.530 1.245 11.700 1.615 ;
+        RECT 11.680 0.395 11.970 0.625 ;
+        RECT 11.680 2.095 11.970 2.325 ;
+        RECT 11.740 0.425 13.195 0.595 ;
+        RECT 11.740 2.125 13.195 2.295 ;
+        RECT 11.940 1.215 12.230 1.445 ;
+        RECT 12.000 0.765 12.170 1.415 ;
+        RECT 12.460 1.215 12.750 1.445 ;
+        RECT 12.520 1.105 12.690 1.415 ;
+        RECT 12.520 1.105 13.195 1.275 ;
+        RECT 13.025 0.425 13.195 1.275 ;
+        RECT 13.025 1.105 13.195 2.295 ;
   END
 END kr_hd__ipdco_2
 

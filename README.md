@@ -72,10 +72,13 @@ an annotation that puts it there is refused.
 sources in `cells/` are designed and simulated before layout (`tests/test_prelayout.py`,
 `tests/test_twosupply.py`) but not yet in the library; `lib/report.md` says why.
 
-- Pulsed flip-flops: the generator lays several of them out DRC- and LVS-clean, but at
-  14-20 um they are about twice the width of `sky130_fd_sc_hd__dfxtp_1` (7.36 um) and too
-  wide for a row tapped every 15 um (LU.2/LU.3 in the 3x3 array): they join the library when
-  they fit.
+- Pulsed flip-flops: `kr_hd__ipdco_2` (13.34 um) and `kr_hd__ipdcopcs_4` (14.72 um) are in
+  the library. The others lay out DRC- and LVS-clean between taps at 15.2-17 um (ipdco_1 and
+  epdcopt_1 at 15.18 um, one site too many), or not at all yet (the ep-CDFF pair, ipdcopcs_1
+  and _2 stay congested), and fail LU.2/LU.3 where two copies abut between taps or sit between
+  two dfxtp_1: they join the library when they fit (about 14.7 um). Layout takes 2-6 minutes
+  per flip-flop (most of it in failed contact-planning and routing attempts before the
+  router's local widening succeeds), far from the 2 s goal.
 - Two-supply cells: circuits and benches only. The layout needs a VDDL island (below).
 
 ## Two supplies in one 2.72 um row (design rule for the VDDL island)
