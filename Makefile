@@ -35,7 +35,8 @@ library: $(GDS) $(LEF_BUILT)
 	@mkdir -p lib/lef
 	@cp $(LEF_BUILT) lib/lef/
 	@$(PY) -m keeperroute.report > lib/report.md
-	@echo "library: $(words $(CELLS)) cells -> build/gds, lib/lef, lib/report.md"
+	@$(MAKE) --no-print-directory char
+	@echo "library: $(words $(CELLS)) cells -> build/gds, lib/lef, lib/report.md, lib/liberty, lib/verilog, lib/datasheets"
 
 # per-cell sign-off: DRC (Magic + KLayout) between taps, 3x3 array, next to kit cells; LVS
 build/check/%.ok: build/gds/%.gds cells/%.spice
@@ -64,3 +65,5 @@ bench: $(VENV)/.stamp
 
 clean:
 	rm -rf build
+
+include char.mk

@@ -26,7 +26,8 @@ def built():
     out = {}
     for c in all_cells():
         gds = ROOT / "build" / "gds" / f"{c}.gds"
-        srcs = [CELLS / f"{c}.spice", CELLS / f"{c}.toml", *(ROOT / "keeperroute").rglob("*.py")]
+        srcs = [CELLS / f"{c}.spice", CELLS / f"{c}.toml", *(ROOT / "keeperroute").glob("*.py"),
+                *(ROOT / "keeperroute" / "writers").glob("*.py")]
         if not gds.exists() or gds.stat().st_mtime < max(p.stat().st_mtime for p in srcs):
             gds = build(c)["gds"]
         out[c] = gds

@@ -1,0 +1,32 @@
+# Characterisation and views (issue 5): `include char.mk` from the Makefile.
+# Uses VENV, PY, CELLS and GDS of the Makefile.  The corners are listed once, in
+# keeperroute/char/corners.py (CI corners: tt_027C_1v80 and ss_125C_1v60).
+#
+#   make char      Magic RC extraction of build/gds/<cell>.gds, ngspice characterisation at
+#                  the CI corners (cached in build/char/cache by extraction + corner + engine),
+#                  then lib/liberty/kr_hd__<corner>.lib, lib/verilog/kr_hd.v,
+#                  lib/datasheets/<cell>.md and build/datasheets/<cell>.png.
+#   make corners   Liberty files of the other corners (ff_n40C_1v95, tt_n40C_1v80,
+#                  tt_125C_1v80, ss_n40C_1v60, ff_125C_1v95).
+#   make charcheck the char tests (tests/test_char.py): extracted netlist vs Verilog in
+#                  Icarus, one fresh arc per cell, committed views == regenerated, OpenSTA.
+# Logs: build/log/char.log, build/log/corners.log.
+
+CHAR_LOG := build/log
+
+.PHONY: char corners charcheck
+
+char: $(VENV)/.stamp $(GDS)
+	@mkdir -p $(CHAR_LOG)
+	@if $(PY) -m keeperroute.char $(CELLS) > $(CHAR_LOG)/char.log 2>&1; then \
+	   grep -E '^(wrote|char:)' $(CHAR_LOG)/char.log; \
+	 else tail -40 $(CHAR_LOG)/char.log; echo "char FAILED (log: $(CHAR_LOG)/char.log)"; exit 1; fi
+
+corners: $(VENV)/.stamp $(GDS)
+	@mkdir -p $(CHAR_LOG)
+	@if $(PY) -m keeperroute.char $(CELLS) --extra-corners > $(CHAR_LOG)/corners.log 2>&1; then \
+	   grep -E '^(wrote|char:)' $(CHAR_LOG)/corners.log; \
+	 else tail -40 $(CHAR_LOG)/corners.log; echo "corners FAILED (log: $(CHAR_LOG)/corners.log)"; exit 1; fi
+
+charcheck: $(VENV)/.stamp $(GDS)
+	$(PY) -m pytest -q tests/test_char.py

@@ -1,0 +1,49 @@
+"""The characterisation corners: the one place that lists them.
+
+A corner name is ``<process>_<temperature>C_<supply>``: ``tt_027C_1v80`` is the kit's ``tt``
+models at 27 C and 1.80 V, ``ss_n40C_1v60`` the ``ss`` models at -40 C and 1.60 V.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+
+CI_CORNERS: tuple[str, ...] = ("tt_027C_1v80", "ss_125C_1v60")
+"""Corners characterised by ``make char`` and checked by ``make test``."""
+
+EXTRA_CORNERS: tuple[str, ...] = (
+    "ff_n40C_1v95", "tt_n40C_1v80", "tt_125C_1v80", "ss_n40C_1v60", "ff_125C_1v95",
+)
+"""Corners added by ``make corners``."""
+
+TYPICAL: str = "tt_027C_1v80"
+"""The corner whose figures go into the Verilog specify blocks."""
+
+_NAME = re.compile(r"^(tt|ss|ff|sf|fs)_(n?)(\d{2,3})C_(\d)v(\d{2})$")
+
+
+@dataclass(frozen=True)
+class Corner:
+    """One process / temperature / supply point."""
+
+    name: str
+    lib: str        # section of libs.tech/combined/sky130.lib.spice
+    temp: float     # degrees C
+    vdd: float      # V
+
+    @property
+    def library(self) -> str:
+        """Liberty library name of this corner."""
+        return f"kr_hd__{self.name}"
+
+
+def corner(name: str) -> Corner:
+    """Parse a corner name (``tt_027C_1v80``) into a Corner; raise ValueError if malformed."""
+    m = _NAME.match(name)
+    if not m:
+        raise ValueError(f"bad corner name {name!r} (expected e.g. tt_027C_1v80, ss_n40C_1v60)")
+    proc, neg, temp, vi, vf = m.groups()
+    return Corner(name, proc, -float(temp) if neg else float(temp), float(f"{vi}.{vf}"))
+
+
+ALL_CORNERS: tuple[str, ...] = CI_CORNERS + EXTRA_CORNERS

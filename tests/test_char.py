@@ -1,0 +1,127 @@
+"""Characterisation and views (keeperroute/char, docs/characterisation.md).
+
+* the extracted netlist (ngspice) and the Verilog model (Icarus) give the same outputs on
+  the same vectors, at tt 27 C and ss 125 C;
+* one arc per cell, re-simulated fresh (not from the cache), lands within 10 % of its
+  Liberty entry, and a Liberty with that entry halved fails the same check;
+* the committed Liberty, Verilog and datasheets equal the regenerated ones (regenerated from
+  build/char/cache when the extraction, corner and engine are unchanged; otherwise
+  characterised again, a few minutes);
+* OpenSTA reads both Liberty files and reports every cell with no warning;
+* the Verilog compiles in Icarus with and without USE_POWER_PINS.
+Work files go to build/char/ (git-ignored).
+"""
+from __future__ import annotations
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from keeperroute.char import cli, verify
+from keeperroute.char.cellinfo import ROOT, library_cells
+from keeperroute.char.corners import CI_CORNERS, TYPICAL, corner
+from keeperroute.char.engine import fresh_arc
+from keeperroute.char.extract import extract
+from keeperroute.char.liberty import scale_entry
+
+CELLS = library_cells()
+LIB = ROOT / "lib"
+WORK = ROOT / "build" / "char" / "test"
+
+
+def _lib(k: str) -> Path:
+    return LIB / "liberty" / f"{corner(k).library}.lib"
+
+
+def test_tools_present():
+    for tool in ("ngspice", "magic", "iverilog", "vvp", "sta"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+
+
+@pytest.fixture(scope="module")
+def netlists():
+    return {c: extract(c) for c in CELLS}
+
+
+@pytest.fixture(scope="module", autouse=True)
+def _sessions():
+    yield
+    verify.close_sessions()
+
+
+@pytest.fixture(scope="module")
+def regenerated(tmp_path_factory):
+    """Every view written again into a temporary folder (cache when unchanged)."""
+    out = tmp_path_factory.mktemp("views")
+    results = cli.run(CELLS, list(CI_CORNERS))
+    cli.write_views(CELLS, list(CI_CORNERS), results, out, png=False)
+    return out
+
+
+def _view_files() -> list[str]:
+    files = [f"liberty/{corner(k).library}.lib" for k in CI_CORNERS] + ["verilog/kr_hd.v"]
+    return files + [f"datasheets/{c}.md" for c in CELLS]
+
+
+@pytest.mark.parametrize("rel", _view_files())
+def test_committed_view_equals_regenerated(regenerated, rel):
+    committed = LIB / rel
+    assert committed.is_file(), f"{committed} is not committed (run make char)"
+    diffs = verify.compare_views(committed.read_text(), (regenerated / rel).read_text())
+    assert not diffs, f"lib/{rel} differs from the regenerated view (run make char):\n" + \
+        "\n".join(diffs[:20])
+
+
+@pytest.mark.parametrize("k", CI_CORNERS)
+def test_liberty_reads_clean_in_opensta(k):
+    bad, out = verify.sta_warnings([_lib(k)], CELLS, WORK / "sta" / k)
+    assert not bad, "OpenSTA:\n" + "\n".join(bad[:20])
+
+
+@pytest.mark.parametrize("power", [False, True], ids=["plain", "USE_POWER_PINS"])
+def test_verilog_compiles(power):
+    ok, log, _ = verify.iverilog_compile(LIB / "verilog" / "kr_hd.v", None,
+                                         WORK / f"iverilog_{power}",
+                                         ("USE_POWER_PINS",) if power else ())
+    assert ok, log
+
+
+@pytest.mark.parametrize("k", CI_CORNERS)
+@pytest.mark.parametrize("cell", CELLS)
+def test_extracted_netlist_matches_verilog(netlists, cell, k):
+    ok, text = verify.functional(cell, k, netlists[cell], LIB / "verilog" / "kr_hd.v",
+                                 WORK / "functional" / cell / k)
+    assert ok, f"{cell} at {k}: ngspice on the extracted netlist vs the Verilog model\n{text}"
+
+
+_FRESH: dict[tuple[str, str], float] = {}
+
+
+def _fresh_cell_rise(cell: str, k: str, netlist: Path) -> float:
+    if (cell, k) not in _FRESH:
+        _, _, slew, load, _ = verify.arc_point(_lib(k).read_text(), cell)
+        sess, _ = verify.session(cell, k, netlist)
+        r = fresh_arc(cell, k, netlist, slew, load, WORK / "arc" / cell / k, session=sess)
+        _FRESH[(cell, k)] = r["cell_rise"]
+    return _FRESH[(cell, k)]
+
+
+@pytest.mark.parametrize("k", CI_CORNERS)
+@pytest.mark.parametrize("cell", CELLS)
+def test_fresh_arc_within_10_percent_of_liberty(netlists, cell, k):
+    fresh = _fresh_cell_rise(cell, k, netlists[cell])
+    ok, lib, err = verify.arc_check(_lib(k).read_text(), cell, fresh)
+    assert ok, (f"{cell} {k}: Liberty cell_rise {lib * 1e12:.1f} ps vs fresh "
+                f"{fresh * 1e12:.1f} ps ({err:.1%})")
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_damaged_liberty_fails_the_arc_check(netlists, cell):
+    text = _lib(TYPICAL).read_text()
+    out, rel, *_ = verify.arc_point(text, cell)
+    i, j = verify.ARC_POINT
+    damaged = scale_entry(text, cell, out, rel, "cell_rise", i, j, 0.5)
+    fresh = _fresh_cell_rise(cell, TYPICAL, netlists[cell])
+    ok, lib, err = verify.arc_check(damaged, cell, fresh)
+    assert not ok, f"{cell}: a halved cell_rise entry ({lib * 1e12:.1f} ps) passed ({err:.1%})"

@@ -1,8 +1,8 @@
 # keeperroute
 
 ```
-make          # set-up (venv in .venv) and build the library: GDS, LEF, report
-make test     # set-up and every check CI runs (build, unit tests, DRC, LVS per cell)
+make          # set-up (venv in .venv) and build the library: GDS, LEF, Liberty, Verilog, datasheets, report
+make test     # set-up and every check CI runs (build, unit tests, characterisation checks, DRC, LVS per cell)
 ```
 
 keeperroute is a Python layout synthesiser (on gdstk) for SKY130 standard cells on 2.72 um

@@ -1,0 +1,131 @@
+# Characterisation and views
+
+`make char` (`char.mk`, `python -m keeperroute.char`) turns the laid-out cells of
+`cells/LIBRARY` into the library's views. Every figure comes from the project's own ngspice
+runs on Magic-extracted netlists with R and C, never from the kit's Liberty; the kit is only
+read at run time for its models, its table indices and its reference load.
+
+| view | where | committed |
+|---|---|---|
+| Liberty, CI corners | `lib/liberty/kr_hd__tt_027C_1v80.lib`, `lib/liberty/kr_hd__ss_125C_1v60.lib` | yes |
+| Liberty, other corners (`make corners`) | `lib/liberty/kr_hd__<corner>.lib` | yes |
+| Verilog | `lib/verilog/kr_hd.v` | yes |
+| datasheets | `lib/datasheets/<cell>.md` | yes |
+| layout pictures | `build/datasheets/<cell>.png` | no |
+| extracted netlists | `build/char/<cell>/<cell>.pex.spice` | no |
+| results cache | `build/char/cache/<sha256>.json` | no |
+
+```
+make char                                   # CI corners: Liberty, Verilog, datasheets
+make corners                                # ff_n40C_1v95 tt_n40C_1v80 tt_125C_1v80 ss_n40C_1v60 ff_125C_1v95
+make charcheck                              # tests/test_char.py
+.venv/bin/python -m keeperroute.char [CELL...] [--corner C ...] [-j N] [--no-cache] [-v]
+```
+
+The corners are listed once, in `keeperroute/char/corners.py`; a name `tt_027C_1v80` is the
+kit's `tt` models at 27 C and 1.80 V.
+
+## Flow
+
+1. **Extraction** (`extract.py`): Magic, `extract do local / capacitance / coupling /
+   resistance / adjust`, `extract all`, `ext2sim`, `extresist tolerance 10`, `extresist all`,
+   `ext2spice extresist on`, `cthresh 0`, `rthresh 0`, `subcircuit top on`. Magic's
+   `**FLOATING` tags are removed (ngspice refuses them) and its coupling capacitors, which it
+   writes in a different order on every run, are sorted, so that one layout always gives one
+   netlist.
+2. **Simulation** (`spice.py`): ngspice with `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
+   <tt|ss|ff>` and `.temp`; `.option klu trtol=2 reltol=1e-4`, maximum step 200 ps. Loading
+   the models takes about 8 s, so each cell x corner keeps one ngspice process (pipe mode) with
+   the models loaded and runs every simulation in it, altering the sources between runs. One
+   copy of the cell per run is the fastest (0.2 s for a flip-flop probe; 1.2 s with 4 copies
+   in the deck, 4.8 s with 12, even when the other copies idle). Cells and corners run in
+   parallel, at most `-j` (default: the number of CPUs) ngspice processes computing at once.
+3. **Engine** (`engine.py`), the tables below; results are cached by the sha256 of the
+   extracted netlist, the corner, the kit indices and the engine's source.
+4. **Views**: `liberty.py`, `verilog.py`, `datasheet.py`.
+
+## Conditions
+
+* **Supplies**: VPWR = VPB = corner VDD, VGND = VNB = 0 V.
+* **Inputs**: ideal linear ramps. A transition in the Liberty is the 20-80 % time, as in the
+  kit's Liberty (`slew_lower/upper_threshold_pct` 20/80); a ramp of transition *t* rises
+  from 0 to 100 % in *t* / 0.6.
+* **Delays**: between 50 % crossings of input and output.
+* **Convention slew**: 50 ps 10-90 % (62.5 ps 0-100 %, 37.5 ps 20-80 %), the project's bench
+  condition. Used for pin capacitance, for the edges that set a test up, and for the figures
+  of the Verilog specify blocks and the datasheets.
+* **Reference load**: the inputs of 4 x drive kit `sky130_fd_sc_hd__inv_1` (9.2 fF for a
+  _1 cell, 18.4 fF for _2), read from the kit's tt Liberty. Used for the constraints and the
+  Verilog / datasheet figures.
+* **Table indices**: those of the kit cell of the same function and drive
+  (`sky130_fd_sc_hd__inv_1`, `__buf_2`; `dfxtp_<drive>` for a flip-flop), read from
+  `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib`: 7
+  input transitions x 7 loads for delay, transition and output internal power; 3 clock x 3
+  data transitions (0.01, 0.5, 1.5 ns) for setup and hold; 3 clock transitions for the
+  minimum pulse width.
+* **Clock transition limit**: a pulsed flip-flop stops capturing when its clock edge is
+  slower than its self-timed window. The clock index keeps the kit points at which the cell
+  captures a 1, a 0, a repeated 0 and a repeated 1 at every load; when it fails between two
+  kit points, the largest working transition is found between them (8 probes) and, one probe
+  below it for margin, it becomes the last index point and the clock pin's
+  `max_transition`. The constraint indices are capped the same way. At least 5 points must
+  remain or characterisation fails.
+* **Energy**: the charge drawn from VPWR times VDD, over a window from the start of the input
+  ramp to the settling of the output (0.8 ns + 50 ns/pF x load / drive after the ramp).
+  Output internal power follows the kit's split (`switching_power_split_model`):
+  E(VPWR) - C_load VDD^2 / 2 for a rising and for a falling output. Input-pin internal
+  power (data toggling with the clock low; clock edges with the data held at the value
+  already captured, one table per held value with a `when`) is E(VPWR) with no output
+  switching. The energy of the clock driver itself (C_clk VDD^2 per cycle) is in the pin
+  capacitance, not in these figures.
+* **Pin capacitance**: charge delivered by the input source over a rising (falling) ramp at
+  the convention slew and its settling, divided by VDD, with the reference load on the outputs.
+* **Leakage**: `.op` with `gmin=1e-15`, VDD x current from VPWR, for every input state (and
+  for a flip-flop every stored value: a transient sets the state, and its final node
+  voltages go into the `.op` deck as `.nodeset`s; the `.op` must keep the stored value).
+  `cell_leakage_power` is the mean over the states.
+* **Setup, hold, minimum pulse width**: bisection (10 rounds after the bracket, so 1.4-5 ps)
+  on a pass / fail criterion (`engine.passes`): the output must cross 50 % towards the value
+  the edge has to capture no later than 1.1 x the reference clock-to-output delay (the same
+  edge with ample setup and hold, same clock transition and load; the kit's
+  `violation_delay_degrade_pct` of 10), must not cross back before the end of the test, and
+  must end within 10 % of its rail. Setup: the data's 50 % point comes *x* before the clock's;
+  hold: the data changes *x* after it (the value before the change must be captured);
+  `rise_constraint` / `fall_constraint` are a rising / falling data edge. The tested clock
+  edge follows at least 1 ns of clock low. Minimum pulse width: high and low, capturing a 1
+  and a 0 (the larger is kept); a pulse is measured between 50 % points and the narrowest
+  probe is a full-swing pulse without a flat top (width = the ramp), which is what a table
+  entry equal to the ramp means. Negative setup or hold is kept in the Liberty; the Verilog
+  limits are clamped at 0 (with the Liberty value in a comment).
+
+## Liberty
+
+Units as the kit (ns, pF, V, mA, kohm, nW; energies in pJ), `pg_pin` VPWR / VGND (primary)
+and VPB / VNB (n-well / p-well, `physical_connection : device_layer`), `related_power_pin` /
+`related_ground_pin` on every signal pin, an `ff` group for a flip-flop, a `cell_footprint`
+equal to the cell's name (so no resizer swaps a kr_hd cell), the area from the placement
+boundary of the GDS. Each cell carries a comment with the sha256 of its extracted netlist and
+of the engine. The same results always give the same bytes.
+
+## Determinism
+
+The last digits of an ngspice run depend on what the same process ran before (its solver
+keeps a pivot order): the engine fixes the order of the runs (one process per cell x corner,
+never a number derived from the CPU count), so the same extraction, corner and engine give
+byte-identical views on any machine with the same binaries. The check that the committed
+views equal the regenerated ones (`tests/test_char.py`) accepts byte-identical texts
+only: no numeric tolerance.  A difference means a stale view (run `make char`) or an
+extraction that was not reproducible, and either must be seen.
+
+## Checks (tests/test_char.py)
+
+* ngspice on the extracted netlist vs the Verilog model in Icarus, at tt 27 C and ss 125 C:
+  a de Bruijn walk of every input combination (and of every data value captured at a rising
+  edge, the data then changing in the high phase and held through the falling edge),
+  outputs sampled 0.2-1.4 ns after each event; ngspice 1 above 90 % VDD, 0 below 10 %.
+* one arc per cell (cell_rise at table entry [3][3]) re-simulated fresh, within 10 % of
+  the Liberty; the same check fails on a Liberty with that entry halved.
+* committed Liberty, Verilog and datasheets equal the regenerated ones.
+* OpenSTA (`sta -no_init -exit`, `read_liberty`, `report_lib_cell` on every cell) prints
+  no warning for either Liberty; the Verilog compiles in Icarus (`-g2012`) with and without
+  `USE_POWER_PINS`.

@@ -1,0 +1,49 @@
+# kr_hd__ipdco_2
+
+Implicit-pulsed data-close-to-output flip-flop (ip-DCO).
+
+![layout of kr_hd__ipdco_2](../../build/datasheets/kr_hd__ipdco_2.png)
+
+(Layout picture: built into `build/datasheets/kr_hd__ipdco_2.png` by `make char`; not committed.)
+
+| | |
+|---|---|
+| function | `Q = D @ posedge CLK` |
+| area | 36.2848 um^2 (13.34 x 2.72 um, 29 unithd sites) |
+| supplies | VPWR, VGND, VPB, VNB |
+| load of the figures | 18.42 fF (4 x drive kit inv_1 inputs) |
+| input slew of the figures | 50 ps 10-90 % (37.5 ps 20-80 %) |
+
+## Pins
+
+| pin | direction | C tt_027C_1v80 (fF) | C ss_125C_1v60 (fF) | related power / ground |
+|---|---|---|---|---|
+| D | input | 1.38 | 1.42 | VPWR / VGND |
+| CLK | input (clock) | 9.18 | 9.10 | VPWR / VGND |
+| Q | output | - | - | VPWR / VGND |
+
+## Truth table
+
+| CLK | D | Q (next) |
+|---|---|---|
+| rising | 0 | 0 |
+| rising | 1 | 1 |
+| 0, 1 or falling | x | Q (held) |
+
+## Timing and power
+
+| figure | tt_027C_1v80 | ss_125C_1v60 |
+|---|---|---|
+| CLK -> Q rise / fall (ps) | 368.7 / 257.5 | 517.0 / 380.8 |
+| Q transition rise / fall (ps) | 107.7 / 74.0 | 134.9 / 107.1 |
+| setup D rising / falling (ps) | -24.0 / -35.8 | -49.6 / -49.1 |
+| minimum D-to-Q: setup + clock-to-Q, worse edge (ps) | 344.7 | 467.4 |
+| hold D rising / falling (ps) | 103.4 / 135.4 | 154.1 / 201.8 |
+| minimum pulse width CLK high / low (ps) | 192.5 / 323.3 | 266.2 / 400.7 |
+| CLK max transition (ps) | 714.0 | 1500.0 |
+| energy per CLK cycle, D=1, Q=1 held (fJ) | 132.7 | 103.1 |
+| energy per CLK cycle, D=0, Q=0 held (fJ) | 39.4 | 32.0 |
+| energy per D toggle pair, CLK low (fJ) | 5.6 | 6.9 |
+| leakage mean / max over states (nW) | 1.256 / 1.780 | 19.346 / 26.872 |
+
+Conditions: `docs/characterisation.md`; full tables: `lib/liberty/`.
