@@ -13,6 +13,9 @@ KIT = {
     "kr_hd__inv_1": ("sky130_fd_sc_hd__inv_1", 1.38),
     "kr_hd__buf_2": ("sky130_fd_sc_hd__buf_2", 1.84),
     "kr_hd__ipdco_2": ("sky130_fd_sc_hd__dfxtp_1", 7.36),
+    "kr_hd__isoand_1": ("sky130_fd_sc_hd__lpflow_isobufsrc_1", 2.30),
+    "kr_hd__isoor_1": ("sky130_fd_sc_hd__lpflow_inputiso1p_1", 2.30),
+    "kr_hd__isolatch_1": ("sky130_fd_sc_hd__lpflow_inputisolatch_1", 5.06),
 }
 FLOPS = ("epdco", "epcdff", "ipdco")   # every pulsed flip-flop is compared with dfxtp_1
 WHY = {
@@ -21,6 +24,12 @@ WHY = {
     "kr_hd__buf_2": "Same four sites: three gate columns; the 0.64 um stage-1 pfet shares "
                     "the VPWR diffusion with a 1.00 um output finger, which costs a stepped "
                     "diffusion (poly.7 + poly.4 = 325 nm between gates) instead of 270 nm.",
+    "kr_hd__isoand_1": "Same five sites as the kit's isolation buffer: a NAND2 (SLEEP_B, A) "
+                       "and an output inverter, each p/n pair on one gate column.",
+    "kr_hd__isoor_1": "Two sites wider than the kit's OR clamp: the NOR's two series "
+                      "1.00 um pfets and the 1.00 um output pfet do not share a diffusion "
+                      "run with the narrower nfets column for column, so the placement "
+                      "needs a stepped diffusion and the router local widening.",
 }
 FLOP_WHY = ("{ratio:.1f}x the kit's master-slave flip-flop: many devices are not in "
             "complementary pairs (keepers, the clocked stack, pass gates), which costs "

@@ -125,3 +125,30 @@ def test_damaged_liberty_fails_the_arc_check(netlists, cell):
     fresh = _fresh_cell_rise(cell, TYPICAL, netlists[cell])
     ok, lib, err = verify.arc_check(damaged, cell, fresh)
     assert not ok, f"{cell}: a halved cell_rise entry ({lib * 1e12:.1f} ps) passed ({err:.1%})"
+
+
+@pytest.mark.parametrize("k", CI_CORNERS)
+def test_isolation_cells_marked_in_liberty_and_verilog(k):
+    """Each isolation cell carries is_isolation_cell and its enable pin (and the enable's
+    polarity is stated in the Verilog model)."""
+    from keeperroute.char.cellinfo import read_cell
+    from keeperroute.char.liberty import _group, cell_body
+    text = _lib(k).read_text()
+    vlog = (LIB / "verilog" / "kr_hd.v").read_text()
+    iso = [c for c in CELLS if read_cell(c).isolation]
+    assert iso, "no isolation cell in the library"
+    for c in iso:
+        info = read_cell(c)
+        blk = cell_body(text, c)
+        assert "is_isolation_cell : true;" in blk, c
+        en = info.isolation["enable"]
+        assert "isolation_cell_enable_pin : true;" in _group(blk, rf'pin\s*\(\s*"{en}"\s*\)'), c
+        assert f"// {c}: isolation enable {en} active {info.isolation['active']}" in vlog
+
+
+def test_bad_isolation_annotation_is_refused(tmp_path):
+    from keeperroute.char.cellinfo import read_cell
+    src = (ROOT / "cells" / "kr_hd__isoand_1.toml").read_text()
+    (tmp_path / "kr_hd__isoand_1.toml").write_text(src.replace('active = "low"', 'active = "lo"'))
+    with pytest.raises(ValueError, match="isolation"):
+        read_cell("kr_hd__isoand_1", tmp_path)

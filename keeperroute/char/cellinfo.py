@@ -167,6 +167,19 @@ class CellInfo:
     wells: dict[str, str]          # supply pin -> its well/body pin (VPWR -> VPB, VGND -> VNB)
     pin_domain: dict[str, str] = field(default_factory=dict)  # signal pin -> power pin
     function_text: str = ""
+    isolation: dict[str, str] | None = None   # {enable, active ('low'|'high'), clamp} or None
+
+    @property
+    def isolation_note(self) -> str:
+        """The isolation enable's polarity in words ('' for a cell that does not isolate)."""
+        if not self.isolation:
+            return ""
+        i = self.isolation
+        on = "0" if i["active"] == "low" else "1"
+        held = "its last value" if i["clamp"] == "hold" else i["clamp"]
+        return (f"isolation enable {i['enable']} active {i['active']}: "
+                f"{'/'.join(o.pin for o in self.outputs)} held at {held} while "
+                f"{i['enable']} = {on}")
 
     @property
     def sequential(self) -> bool:
@@ -279,7 +292,14 @@ def read_cell(name: str, cells_dir: Path = CELLS_DIR) -> CellInfo:
     for net, nd in data.get("nets", {}).items():
         if "domain" in nd and (net in inputs or net in outs_declared or net == clock):
             pin_domain[net] = nd["domain"]
-    return CellInfo(name, inputs, outputs, clock, supplies, wells, pin_domain, text)
+    iso = cell.get("isolation")
+    if iso is not None:
+        if not {"enable", "active", "clamp"} <= set(iso) or iso["enable"] not in inputs \
+                or iso["active"] not in ("low", "high") or iso["clamp"] not in ("0", "1", "hold"):
+            raise ValueError(f"{path}: isolation must be {{enable = <input pin>, active = "
+                             f"'low'|'high', clamp = '0'|'1'|'hold'}}, got {iso!r}")
+        iso = dict(iso)
+    return CellInfo(name, inputs, outputs, clock, supplies, wells, pin_domain, text, iso)
 
 
 def subckt_ports(netlist: Path, name: str) -> list[str]:

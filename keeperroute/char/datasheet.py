@@ -44,6 +44,7 @@ def description(cell: str) -> str:
             s = s.lstrip("* ").strip()
             if s.startswith(cell):
                 s = s[len(cell):].lstrip(" :-").strip()
+            s = s.rstrip(".")
             return s[:1].upper() + s[1:] if s else ""
     return ""
 
@@ -143,6 +144,7 @@ def write_datasheet(cell: str, results: dict[str, dict], area: float, png: Path,
           "",
           "| | |", "|---|---|",
           f"| function | `{info.function_text}` |",
+          *([f"| isolation | {info.isolation_note} |"] if info.isolation else []),
           f"| area | {area:.4f} um^2 ({w:.2f} x {ROW_HEIGHT_UM:.2f} um, "
           f"{round(w / SITE_W)} unithd sites) |",
           f"| supplies | {', '.join(power_ports(info))} |",

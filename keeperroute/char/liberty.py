@@ -150,6 +150,8 @@ def write_cell(w: W, info: CellInfo, r: dict, area: float) -> None:
     w(f"cell_leakage_power : {f_nw(leak)};")
     w('driver_waveform_fall : "ramp";')
     w('driver_waveform_rise : "ramp";')
+    if info.isolation:
+        w("is_isolation_cell : true;")
     # flip-flop state
     ffnames: dict[str, str] = {}
     if info.sequential:
@@ -204,6 +206,9 @@ def _write_input(w: W, info: CellInfo, r: dict, p: str) -> None:
     w(f'clock : "{"true" if p == info.clock else "false"}";')
     w('direction : "input";')
     w(f"fall_capacitance : {f_pf(pc['cap_fall'])};")
+    if info.isolation:
+        kind = "enable" if p == info.isolation["enable"] else "data"
+        w(f"isolation_cell_{kind}_pin : true;")
     for ip in [x for x in r.get("input_power", []) if x["pin"] == p]:
         w.open("internal_power ()")
         t = _tname(("pin", len(ip["slews"])))

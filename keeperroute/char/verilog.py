@@ -47,7 +47,8 @@ def module(info: CellInfo, lib: str) -> str:
     load = standard_load(info)
     pw = power_ports(info)
     sig = [o.pin for o in info.outputs] + info.all_inputs
-    L = ["", "`celldefine", f"module {info.name} ("]
+    L = [""] + ([f"// {info.name}: {info.isolation_note}"] if info.isolation else [])
+    L += ["`celldefine", f"module {info.name} ("]
     L.append(",\n".join(f"    {p}" for p in sig))
     if pw:
         L.append("`ifdef USE_POWER_PINS")

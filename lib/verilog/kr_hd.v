@@ -143,3 +143,71 @@ module kr_hd__ipdcopcs_4 (
     endspecify
 endmodule
 `endcelldefine
+
+// kr_hd__isoand_1: isolation enable SLEEP_B active low: X held at 0 while SLEEP_B = 0
+`celldefine
+module kr_hd__isoand_1 (
+    X,
+    A,
+    SLEEP_B
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output X;
+    input A;
+    input SLEEP_B;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+    wire pwr_ok = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    wire pwr_ok = 1'b1;
+`endif
+    assign X = pwr_ok ? (A & SLEEP_B) : 1'bx;
+    specify
+        (A +=> X) = (0.1376, 0.1835);
+        (SLEEP_B +=> X) = (0.1337, 0.1635);
+    endspecify
+endmodule
+`endcelldefine
+
+// kr_hd__isoor_1: isolation enable SLEEP active high: X held at 1 while SLEEP = 1
+`celldefine
+module kr_hd__isoor_1 (
+    X,
+    A,
+    SLEEP
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output X;
+    input A;
+    input SLEEP;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+    wire pwr_ok = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    wire pwr_ok = 1'b1;
+`endif
+    assign X = pwr_ok ? (A | SLEEP) : 1'bx;
+    specify
+        (A +=> X) = (0.1610, 0.1892);
+        (SLEEP +=> X) = (0.1462, 0.1651);
+    endspecify
+endmodule
+`endcelldefine

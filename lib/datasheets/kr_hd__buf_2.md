@@ -1,6 +1,6 @@
 # kr_hd__buf_2
 
-Non-inverting buffer, X = A, two stages..
+Non-inverting buffer, X = A, two stages.
 
 ![layout of kr_hd__buf_2](../../build/datasheets/kr_hd__buf_2.png)
 

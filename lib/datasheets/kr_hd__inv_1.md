@@ -1,6 +1,6 @@
 # kr_hd__inv_1
 
-Static CMOS inverter, Y = !A..
+Static CMOS inverter, Y = !A.
 
 ![layout of kr_hd__inv_1](../../build/datasheets/kr_hd__inv_1.png)
 
