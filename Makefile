@@ -9,12 +9,12 @@ KR := $(VENV)/bin/keeperroute
 NPROC := $(shell nproc)
 CELLS := $(shell grep -v '^\#' cells/LIBRARY)
 # the generator's sources (not sign-off or characterisation, which do not change a layout)
-SRC := $(filter-out keeperroute/report.py,$(wildcard keeperroute/*.py keeperroute/writers/*.py))
+SRC := $(filter-out keeperroute/report.py keeperroute/cli.py keeperroute/dumpview.py,$(wildcard keeperroute/*.py keeperroute/writers/*.py))
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF_BUILT := $(CELLS:%=build/lef/%.lef)
 CHECKS := $(CELLS:%=build/check/%.ok)
 
-.PHONY: all library test unit signoff bench clean venv lefcheck
+.PHONY: all library test unit signoff bench clean venv lefcheck build-cells
 all: library
 
 venv: $(VENV)/.stamp
@@ -54,11 +54,11 @@ lefcheck: $(LEF_BUILT)
 	  { echo "lib/lef/$$c.lef differs from the regenerated LEF (run make library)"; exit 1; }; done
 	@echo "committed LEF == regenerated LEF for $(words $(CELLS)) cells"
 
+build-cells: $(GDS) $(LEF_BUILT)
+
+# every stage timed, a table at the end (tools/stages.sh; also build/log/stages.md)
 test: $(VENV)/.stamp
-	$(MAKE) --no-print-directory -j$(NPROC) $(GDS) $(LEF_BUILT)
-	$(MAKE) --no-print-directory lefcheck
-	$(MAKE) --no-print-directory unit
-	$(MAKE) --no-print-directory -k -j$(NPROC) signoff
+	@tools/stages.sh "$(MAKE)" $(NPROC) $(PY)
 
 bench: $(VENV)/.stamp
 	$(KR) bench --runs 5 $(CELLS)

@@ -464,13 +464,14 @@ def evaluate(cell: str, corner: Corner, meas: dict[str, float | None],
     return r
 
 
-def shortened_netlist(cell: str, out: Path) -> Path:
+def shortened_netlist(cell: str, out: Path, source: Path | None = None) -> Path:
     """A copy of the cell (simulation only, under build/) in which the gate of the last
-    delay stage (CellBench.dly_devs) is cut from its net and brought out as pin DLYIN."""
+    delay stage (CellBench.dly_devs) is cut from its net and brought out as pin DLYIN
+    (``source``: another netlist of the cell, default cells/<cell>.spice)."""
     cb = BENCH_CELLS[cell]
     lines = []
     hit = set()
-    for line in (CELLS_DIR / f"{cell}.spice").read_text().splitlines():
+    for line in (source or CELLS_DIR / f"{cell}.spice").read_text().splitlines():
         toks = line.split()
         if toks and toks[0].lower().startswith(".subckt"):
             line = line.rstrip() + " DLYIN"
@@ -710,3 +711,67 @@ def main(argv: list[str] | None = None) -> int:
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+def run_functional_file(cell: str, corner_name: str, cell_path: Path, wd: Path,
+                        cut: float | None = None, nominal: "Result | None" = None) -> Result:
+    """run_functional on another netlist of ``cell`` (a damaged copy: issue 7's design
+    faults), decks and logs in ``wd``; with ``cut``, the pulse-margin run of that netlist
+    (``nominal``: its nominal Result)."""
+    corner = CORNERS[corner_name]
+    wd = Path(wd).resolve()
+    path, dly = Path(cell_path).resolve(), None
+    if cut:
+        if nominal is None or nominal.dly is None or nominal.pw1 is None:
+            raise RuntimeError(f"{cell} {corner_name}: no nominal delay/pulse to cut")
+        dly = nominal.dly - cut * nominal.pw1
+        wd = wd / f"cut{round(cut * 100):02d}"
+        path = shortened_netlist(cell, wd / f"{cell}.spice", source=path)
+    deck, names = functional_deck(cell, corner, path, dly)
+    log = run_ngspice(deck, wd)
+    meas = parse_meas(log, names)
+    _, pins = subckt_pins(CELLS_DIR / f"{cell}.spice")
+    return evaluate(cell, corner, meas, "QN" in pins)
+
+
+def delay_chain(cell: str) -> list[str]:
+    """The devices of the clock delay chain: the inverters (a pfet from VPWR and an nfet
+    from VGND with the same gate and drain) reached from CLK, inverter by inverter."""
+    text = (CELLS_DIR / f"{cell}.spice").read_text()
+    devs = [ln.split() for ln in text.splitlines() if ln[:1] in "XxMm" and len(ln.split()) > 5]
+    inv: dict[str, list[tuple[str, str]]] = {}   # gate -> [(drain, device)]
+    for t in devs:
+        for u in devs:
+            if t[3] == "VPWR" and u[3] == "VGND" and "pfet" in t[5] and "nfet" in u[5] \
+                    and t[1] == u[1] and t[2] == u[2]:
+                inv.setdefault(t[2], []).append((t[1], t[0]))
+                inv[t[2]].append((u[1], u[0]))
+    out: list[str] = []
+    todo, seen = ["CLK"], {"CLK"}
+    while todo:
+        g = todo.pop(0)
+        for d, name in inv.get(g, []):
+            if d in ("X", "Z", "Q", "QB", "QI", "XB"):
+                continue
+            out.append(name)
+            if d not in seen:
+                seen.add(d)
+                todo.append(d)
+    return out
+
+
+def minimum_chain_netlist(cell: str, out: Path) -> Path:
+    """A copy of the cell with every delay-chain device at minimum size (W 0.42, L 0.15):
+    issue 7's "pulse delay chain shrunk to minimum" design fault."""
+    chain = set(delay_chain(cell))
+    lines = []
+    for ln in (CELLS_DIR / f"{cell}.spice").read_text().splitlines():
+        t = ln.split()
+        if t and t[0] in chain:
+            ln = re.sub(r"\bW=[0-9.]+", "W=0.42", ln)
+            ln = re.sub(r"\bL=[0-9.]+", "L=0.15", ln)
+            ln = re.sub(r"\s+nf=\d+", "", ln)
+        lines.append(ln)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out

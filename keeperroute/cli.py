@@ -39,7 +39,11 @@ def cmd_check(args) -> int:
         print(f"{name}: no GDS at {gds} (run: keeperroute build {name})", file=sys.stderr)
         return 2
     work = ROOT / "build" / "check" / name
-    fails = check_cell(name, gds, CELLS / f"{name}.spice", work)
+    lef = ROOT / "build" / "lef" / f"{name}.lef"
+    if not lef.exists():
+        print(f"{name}: no LEF at {lef} (run: keeperroute build {name})", file=sys.stderr)
+        return 2
+    fails = check_cell(name, gds, CELLS / f"{name}.spice", work, lef=lef)
     for f in fails:
         print(f"FAIL {f}")
     print(f"{name}: {'PASS' if not fails else f'{len(fails)} check(s) failed'}")

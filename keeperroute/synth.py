@@ -141,8 +141,19 @@ def write_meta(cell: Cell, path: Path, cells_dir: Path = CELLS, seconds: float =
     import json
     sub, _ = read_cell(cell.name, cells_dir)
     nf = sum(1 for c in cell.placement.columns for f in (c.n, c.p) if f)
+    # where each finger and each diffusion contact is (nm): the damage tests of issue 7
+    # remove one device's contact to one net (e.g. P3's to Z) with these
+    fingers = [{"dev": f.dev, "kind": f.kind, "x0": c.x, "x1": c.x + c.l, "left": f.left,
+                "right": f.right, "gate": f.gate}
+               for c in cell.placement.columns for f in (c.n, c.p) if f]
+    polys = [r for r in cell.rects if r.layer == "poly"]
+    licons = [{"net": r.net, "x0": r.x0, "y0": r.y0, "x1": r.x1, "y1": r.y1}
+              for r in cell.rects if r.layer == "licon" and r.net
+              and not any(p.x0 <= r.x0 and r.x1 <= p.x1 and p.y0 <= r.y0 and r.y1 <= p.y1
+                          for p in polys)]
     data = {"cell": cell.name, "width": cell.width, "transistors": len(sub.devices),
-            "fingers": nf, "route_lengths": cell.route_lengths, "seconds": round(seconds, 1)}
+            "fingers": nf, "route_lengths": cell.route_lengths, "seconds": round(seconds, 1),
+            "placement": fingers, "diff_contacts": sorted(licons, key=lambda d: (d["x0"], d["y0"]))}
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
     return path

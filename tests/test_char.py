@@ -19,7 +19,7 @@ from pathlib import Path
 import pytest
 
 from keeperroute.char import cli, verify
-from keeperroute.char.cellinfo import ROOT, library_cells
+from keeperroute.char.cellinfo import ROOT, library_cells, read_cell as read_cell_info
 from keeperroute.char.corners import CI_CORNERS, TYPICAL, corner
 from keeperroute.char.engine import fresh_arc
 from keeperroute.char.extract import extract
@@ -152,3 +152,17 @@ def test_bad_isolation_annotation_is_refused(tmp_path):
     (tmp_path / "kr_hd__isoand_1.toml").write_text(src.replace('active = "low"', 'active = "lo"'))
     with pytest.raises(ValueError, match="isolation"):
         read_cell("kr_hd__isoand_1", tmp_path)
+
+
+@pytest.mark.parametrize("cell", [c for c in CELLS if read_cell_info(c).sequential])
+def test_d_clk_swap_caught_by_functional_check(netlists, cell):
+    """Design fault of issue 7: D and CLK swapped inside the flip-flop (on its extracted
+    netlist, the ports kept): ngspice no longer agrees with the Verilog model."""
+    from damage_table import TABLE
+    from keeperroute.signoff.damage import swap_nets
+    work = WORK / "dclkswap" / cell
+    bad = work / f"{cell}.pex.spice"
+    swap_nets(netlists[cell], "D", "CLK", bad, subckt=cell)
+    ok, text = verify.functional(cell, TYPICAL, bad, LIB / "verilog" / "kr_hd.v", work)
+    assert not ok, f"{cell}: D and CLK swapped and the functional check passed\n{text}"
+    TABLE.append(("D and CLK swapped", cell, "ngspice vs Verilog (functional)"))

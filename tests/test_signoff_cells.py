@@ -17,6 +17,10 @@ from keeperroute.signoff.lvs import lvs
 from keeperroute.synth import CELLS, ROOT, build
 
 OUT = ROOT / "build" / "damage"
+# the generator's sources, as the Makefile's SRC: a newer one means the GDS is stale
+GENERATOR = [p for p in [*(ROOT / "keeperroute").glob("*.py"),
+                         *(ROOT / "keeperroute" / "writers").glob("*.py")]
+             if p.name not in ("report.py", "cli.py", "dumpview.py")]
 
 
 @pytest.fixture(scope="module")
@@ -26,8 +30,7 @@ def built():
     out = {}
     for c in all_cells():
         gds = ROOT / "build" / "gds" / f"{c}.gds"
-        srcs = [CELLS / f"{c}.spice", CELLS / f"{c}.toml", *(ROOT / "keeperroute").glob("*.py"),
-                *(ROOT / "keeperroute" / "writers").glob("*.py")]
+        srcs = [CELLS / f"{c}.spice", CELLS / f"{c}.toml", *GENERATOR]
         if not gds.exists() or gds.stat().st_mtime < max(p.stat().st_mtime for p in srcs):
             gds = build(c)["gds"]
         out[c] = gds
@@ -55,6 +58,8 @@ def test_spacing_cut_caught_by_both_drc(built, cell, layer):
     k = klayout_drc(work / "taps.gds", top, work / "klayout")
     assert m.count > 0, f"Magic missed a {layer} spacing cut in {cell}"
     assert k.count > 0, f"KLayout missed a {layer} spacing cut in {cell}"
+    name = {(67, 20): "li1", (68, 20): "met1"}[layer]
+    _TABLE.append((f"{name} spacing cut below its rule", cell, "Magic DRC, KLayout DRC"))
 
 
 @pytest.mark.parametrize("cell", all_cells())
@@ -66,6 +71,7 @@ def test_removed_gate_contact_caught_by_lvs(built, cell):
     damage.remove_contacts(built[cell], cell, work / f"{cell}.gds", at=pcs[0])
     res = lvs(work / f"{cell}.gds", cell, CELLS / f"{cell}.spice", cell, work)
     assert not res.ok, f"LVS missed a removed poly contact in {cell}"
+    _TABLE.append(("the only contact of a gate removed", cell, "netgen LVS"))
 
 
 def test_swapped_gates_caught_by_lvs(built):
@@ -75,3 +81,86 @@ def test_swapped_gates_caught_by_lvs(built):
     damage.swap_gates(CELLS / f"{cell}.spice", "XMN1", "XMN2", work / "swapped.spice")
     res = lvs(built[cell], cell, work / "swapped.spice", cell, work)
     assert not res.ok, "LVS missed swapped gates"
+
+
+# ----------------------------------------------------------------------------- issue 7
+# Every damage on every cell where it makes sense; each result also goes into
+# build/damage/table.md (damage x cell x caught by), written at the end of the session.
+SUPPLIES = {"VPWR", "VGND", "VPB", "VNB", "VDDL"}
+from damage_table import TABLE as _TABLE  # noqa: E402  (written by tests/conftest.py)
+
+
+def _signal_pins(cell: str) -> list[str]:
+    from keeperroute.netlist import read_subckt
+    return [p for p in read_subckt(CELLS / f"{cell}.spice").pins if p not in SUPPLIES]
+
+
+def _lef(cell: str) -> Path:
+    lef = ROOT / "build" / "lef" / f"{cell}.lef"
+    assert lef.exists(), f"{lef} missing (make builds it)"
+    return lef
+
+
+@pytest.mark.parametrize("cell", all_cells())
+def test_lef_agrees_with_gds(built, cell):
+    from keeperroute.signoff.lefcheck import check_lef
+    probs = check_lef(_lef(cell), built[cell], cell)
+    assert not probs, "\n".join(probs)
+
+
+@pytest.mark.parametrize("cell", all_cells())
+def test_moved_lef_pin_caught_by_lefcheck(built, cell):
+    from keeperroute.signoff.lefcheck import check_lef, move_pin
+    work = OUT / cell / "lefpin"
+    work.mkdir(parents=True, exist_ok=True)
+    pin = _signal_pins(cell)[0]
+    bad = move_pin(_lef(cell), cell, pin, 0.0, 0.46, work / f"{cell}.lef")
+    probs = check_lef(bad, built[cell], cell)
+    assert any(f"PIN {pin} " in p for p in probs), f"LEF check missed pin {pin} moved in {cell}"
+    _TABLE.append(("LEF pin moved 0.46 um off its shape", cell, "lefcheck"))
+
+
+@pytest.mark.parametrize("cell", all_cells())
+def test_swapped_pins_caught_by_lvs(built, cell):
+    """Two signal pins of the cell exchanged inside the schematic (inputs where the cell has
+    two, else the input and the output): LVS against that schematic must fail."""
+    work = OUT / cell / "swappins"
+    work.mkdir(parents=True, exist_ok=True)
+    a, b = _signal_pins(cell)[:2]
+    damage.swap_nets(CELLS / f"{cell}.spice", a, b, work / "swapped.spice", subckt=cell)
+    res = lvs(built[cell], cell, work / "swapped.spice", cell, work)
+    assert not res.ok, f"LVS missed {a} and {b} swapped in {cell}"
+    _TABLE.append((f"pins {a} and {b} swapped", cell, "netgen LVS"))
+
+
+@pytest.mark.parametrize("cell", all_cells())
+def test_cut_inner_node_caught_by_lvs(built, cell):
+    from keeperroute.netlist import read_subckt
+    sub = read_subckt(CELLS / f"{cell}.spice")
+    inner = {n for d in sub.devices for n in (d.d, d.g, d.s)} - set(sub.pins)
+    if not inner:   # an inverter has no inner node: the damage does not apply
+        _TABLE.append(("inner li1 node cut", cell, "n/a (no inner node)"))
+        return
+    work = OUT / cell / "cutnode"
+    work.mkdir(parents=True, exist_ok=True)
+    cut = damage.cut_wire(built[cell], cell, work / f"{cell}.gds")
+    res = lvs(work / f"{cell}.gds", cell, CELLS / f"{cell}.spice", cell, work)
+    assert not res.ok, f"LVS missed an inner li1 wire cut at {cut.slot} in {cell}"
+    _TABLE.append(("inner li1 node cut", cell, "netgen LVS"))
+
+
+@pytest.mark.parametrize("cell", [c for c in all_cells() if "ipdcopcs" in c])
+def test_p3_contact_to_z_removed_caught_by_lvs(built, cell):
+    """Design fault: P3's contacts to Z (the pulse-enhancement pfet's drain) removed."""
+    import json
+    meta = json.loads((ROOT / "build" / "gds" / f"{cell}.json").read_text())
+    at = damage.device_contacts(meta, "XMP3", "Z")
+    assert at, f"{cell}: no diffusion contact of XMP3 on Z in the placement"
+    work = OUT / cell / "p3z"
+    work.mkdir(parents=True, exist_ok=True)
+    n = damage.remove_contacts(built[cell], cell, work / f"{cell}.gds",
+                               at=lambda p: any(p.contain(pt) for pt in at))
+    assert n == len(at)
+    res = lvs(work / f"{cell}.gds", cell, CELLS / f"{cell}.spice", cell, work)
+    assert not res.ok, f"LVS missed P3's contact to Z removed in {cell}"
+    _TABLE.append(("P3's contacts to Z removed", cell, "netgen LVS"))

@@ -5,6 +5,7 @@
 - :mod:`.compose` builds the DRC test layouts (taps, 3x3 array, kit neighbours);
 - :mod:`.drc` runs Magic and KLayout DRC and parses their counts;
 - :mod:`.lvs` runs Magic extraction + netgen LVS, and RC extraction;
+- :mod:`.lefcheck` checks a LEF abstract against the GDS;
 - :mod:`.damage` writes broken copies used to prove each check can fail.
 """
 
@@ -73,6 +74,7 @@ def check_cell(
     subckt: str | None = None,
     neighbours: tuple[str, ...] = DEFAULT_NEIGHBOURS,
     max_workers: int | None = None,
+    lef: Path | str | None = None,
 ) -> list[Failure]:
     """Run all sign-off checks on ``cell`` of ``gds``; return the failures (empty = signed off).
 
@@ -82,6 +84,7 @@ def check_cell(
     ``neighbours``. LVS compares the lone cell with ``subckt`` (default ``cell``) of
     ``spice``. Runs go in parallel (``max_workers`` defaults to :func:`.drc.default_workers`,
     i.e. ``os.cpu_count()`` limited by the CPU affinity mask).
+    With ``lef``, the abstract is checked against the layout too (:mod:`.lefcheck`).
     A tool that gives no result is a failure too, never a pass. A JSON summary is
     written to ``workdir/<cell>.signoff.json``.
     """
@@ -128,6 +131,12 @@ def check_cell(
                 f = _drc_failure(cell, top, res)
                 if f:
                     failures.append(f)
+    if lef is not None:
+        from .lefcheck import check_lef
+        probs = check_lef(lef, gds, cell)
+        summary["lefcheck"] = {"problems": probs}
+        if probs:
+            failures.append(Failure(cell, "lefcheck", cell, probs, str(lef)))
     (wd / f"{cell}.signoff.json").write_text(
         json.dumps({"cell": cell, "results": summary,
                     "failures": [asdict(f) for f in failures]}, indent=1)  # fmt: skip

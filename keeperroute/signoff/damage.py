@@ -314,3 +314,120 @@ def change_width(
     out_p.parent.mkdir(parents=True, exist_ok=True)
     out_p.write_text("".join(lines))
     return new
+
+
+def swap_nets(
+    spice_in: Path | str,
+    net_a: str,
+    net_b: str,
+    out: Path | str,
+    subckt: str | None = None,
+) -> int:
+    """Write a copy of ``spice_in`` where nets ``net_a`` and ``net_b`` exchange places on
+    every element line of ``subckt`` (default: every subcircuit); the ``.subckt`` header
+    keeps its port order, so the ports now reach the other net's devices (e.g. D and CLK
+    swapped inside a flip-flop).  Returns the number of terminals changed."""
+    groups = _logical_lines(Path(spice_in).read_text())
+    current: str | None = None
+    changed = 0
+    swap = {net_a: net_b, net_b: net_a}
+    for gi, group in enumerate(groups):
+        head = group[0]
+        m = _SUBCKT.match(head)
+        if m:
+            current = m.group(1)
+            continue
+        if _ENDS.match(head) or head.lstrip().startswith(("*", ".")) or not head.strip():
+            if _ENDS.match(head):
+                current = None
+            continue
+        if subckt is not None and current != subckt:
+            continue
+        tokens = " ".join(g.lstrip()[1:] if k else g for k, g in enumerate(group)).split()
+        new = [tokens[0]] + [swap.get(t, t) if "=" not in t else t for t in tokens[1:]]
+        if new != tokens:
+            changed += sum(a != b for a, b in zip(new, tokens))
+            groups[gi] = [" ".join(new) + "\n"]
+    if not changed:
+        raise ValueError(f"neither {net_a} nor {net_b} is on a device of {subckt or spice_in}")
+    out_p = Path(out)
+    if out_p.resolve() == Path(spice_in).resolve():
+        raise ValueError("damage must be written to a copy, not over the original")
+    out_p.parent.mkdir(parents=True, exist_ok=True)
+    out_p.write_text("".join(line for g in groups for line in g))
+    return changed
+
+
+@dataclass(frozen=True)
+class WireCut:
+    """Where :func:`cut_wire` cut: the layer, the slot (x0, y0, x1, y1) in um."""
+
+    layer: Layer
+    slot: tuple[float, float, float, float]
+
+
+def cut_wire(
+    gds: Path | str,
+    top: str,
+    out: Path | str,
+    layer: Layer = (67, 20),
+    slot: float = 0.2,
+) -> WireCut:
+    """Cut an inner node: the longest horizontal stretch of ``layer`` that carries no pin
+    label gets a vertical slot ``slot`` um wide across its middle, splitting it in two.
+    (A node with a parallel path elsewhere would survive the cut; the check then sees no
+    error, and the test that uses this damage reports it.)"""
+    lib, cell = _flat_copy(gds, top)
+    polys = [p for p in cell.polygons if (p.layer, p.datatype) == layer]
+    merged = gdstk.boolean(polys, [], "or")
+    labelled = [lb.origin for lb in cell.labels]
+    best = None
+    for p in merged:
+        if any(p.contain(o) for o in labelled):
+            continue
+        (x0, y0), (x1, y1) = p.bounding_box()
+        if x1 - x0 < 3 * slot or (y0 < 0.3 or y1 > 2.42):   # keep off the rails
+            continue
+        if best is None or x1 - x0 > best[0]:
+            best = (x1 - x0, p, (x0, y0, x1, y1))
+    if best is None:
+        raise ValueError(f"no unlabelled {layer} wire long enough to cut in {top}")
+    _, p, (x0, y0, x1, y1) = best
+    xm = round((x0 + x1) / 2 / 0.005) * 0.005
+    cut = (xm - slot / 2, y0 - 0.01, xm + slot / 2, y1 + 0.01)
+    pieces = gdstk.boolean(p, gdstk.rectangle(cut[:2], cut[2:]), "not",
+                           layer=layer[0], datatype=layer[1])
+    for q in [q for q in cell.polygons if (q.layer, q.datatype) == layer]:
+        cell.remove(q)
+    others = [q for q in merged if q is not p]
+    for q in others:
+        q.layer, q.datatype = layer
+    cell.add(*others, *pieces)
+    _write(lib, out, gds)
+    return WireCut(layer, cut)
+
+
+def device_contacts(meta: dict, dev: str, net: str, reach: int = 700) -> list[Point]:
+    """Centres (um) of the diffusion contacts on ``net`` beside the fingers of device ``dev``,
+    from the build's metadata (``build/gds/<cell>.json``: ``placement`` and
+    ``diff_contacts``, nm): the contacts within ``reach`` nm of the gate, on the side where
+    the finger has ``net``, in the finger's own row."""
+    fingers = [f for f in meta["placement"] if f["dev"] == dev]
+    if not fingers:
+        raise ValueError(f"{meta['cell']}: no device {dev} in the placement")
+    cons = [c for c in meta["diff_contacts"] if c["net"] == net]
+    from ..tech import ROW
+    half = ROW.height // 2   # n row below, p row above
+    found: list[Point] = []
+    for f in fingers:
+        for side in ("left", "right"):
+            if f[side] != net:
+                continue
+            for c in cons:
+                cx = (c["x0"] + c["x1"]) / 2
+                in_row = (c["y1"] <= half) if f["kind"] == "n" else (c["y0"] >= half)
+                near = (f["x0"] - reach <= cx <= f["x0"]) if side == "left" else \
+                    (f["x1"] <= cx <= f["x1"] + reach)
+                if in_row and near:
+                    found.append(((c["x0"] + c["x1"]) / 2000, (c["y0"] + c["y1"]) / 2000))
+    return sorted(set(found))
