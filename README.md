@@ -43,11 +43,24 @@ Every package the request names is served here; none was replaced.
   `synth.py` runs the stages and the retries (finger caps, local widening where the router
   stayed congested); `KR_TRACE=1` prints every attempt.
   `tech.py` is the only file with design-rule numbers, each tagged with the kit's rule name.
-  `signoff/` drives Magic, KLayout and netgen.
+  `signoff/` drives Magic, KLayout and netgen, checks each LEF against its GDS
+  (`lefcheck.py`) and writes the damaged copies that prove every check can fail
+  (`damage.py`). `char/` is the characterisation (`docs/characterisation.md`): Magic RC
+  extraction, ngspice NLDM and sequential tables, Liberty, Verilog and datasheet writers.
 - Generated, git-ignored: `build/` (GDS in `build/gds/<cell>.gds`, LEF in `build/lef`,
-  sign-off logs in `build/check`, failure dumps in `build/dumps`).
-- Committed views: `lib/lef/<cell>.lef` (copied by `make library`; `make test` fails if the
-  regenerated LEF differs), `lib/report.md`.
+  sign-off logs in `build/check`, failure dumps in `build/dumps`, characterisation in
+  `build/char`, damaged copies and the damage x cell x caught-by table in `build/damage`).
+- Committed views: `lib/lef/<cell>.lef`, `lib/liberty/kr_hd__<corner>.lib`,
+  `lib/verilog/kr_hd.v`, `lib/datasheets/<cell>.md`, `lib/report.md` (all written by
+  `make library`; `make test` fails if a regenerated LEF, CI-corner Liberty, Verilog or
+  datasheet differs from the committed one by a single byte). `make corners` writes the
+  Liberty of the other corners.
+
+`make test` runs its stages through `tools/stages.sh` and ends with a table of each stage's
+time and result (also `build/log/stages.md`) and the damage table: every damage of issue 7
+(spacing cut, contact removed, pins swapped, inner node cut, LEF pin moved, Liberty delay
+halved, D/CLK swapped, P3's contact to Z removed, delay chain at minimum size) on every cell
+where it applies, with the check that caught it.
 
 ## Command line
 
@@ -72,8 +85,12 @@ an annotation that puts it there is refused.
 sources in `cells/` are designed and simulated before layout (`tests/test_prelayout.py`,
 `tests/test_twosupply.py`) but not yet in the library; `lib/report.md` says why.
 
+- Isolation clamps: `kr_hd__isoand_1` (2.30 um, as the kit's `lpflow_isobufsrc_1`) and
+  `kr_hd__isoor_1` (3.22 um) are in the library; `kr_hd__isolatch_1` lays out clean
+  (5.98 um) but waits for latch characterisation.
 - Pulsed flip-flops: `kr_hd__ipdco_2` (13.34 um) and `kr_hd__ipdcopcs_4` (14.72 um) are in
-  the library. The others lay out DRC- and LVS-clean between taps at 15.2-17 um (ipdco_1 and
+  the library. Both fail to capture at ss -40 C 1.60 V (`make corners` says so and writes no
+  Liberty for that corner). The others lay out DRC- and LVS-clean between taps at 15.2-17 um (ipdco_1 and
   epdcopt_1 at 15.18 um, one site too many), or not at all yet (the ep-CDFF pair, ipdcopcs_1
   and _2 stay congested), and fail LU.2/LU.3 where two copies abut between taps or sit between
   two dfxtp_1: they join the library when they fit (about 14.7 um). Layout takes 2-6 minutes
