@@ -58,16 +58,21 @@ def main() -> int:
         out.append(f"| {name} | {w:.2f} | {w * 2.72:.2f} | {len(sub.devices)} | {nf} | {kit} | "
                    f"{kw if kw else '-'} | {why} |")
     out += ["", "## Dynamic nodes", "",
-            "Routed length of each net the annotation marks `dynamic` (li1 and met1, nm), "
-            "the router's own count; wire capacitance from extraction is issue 5's.", "",
-            "| cell | net | li1 nm | met1 nm |", "|---|---|---|---|"]
+            "Each net the annotation marks `dynamic`: routed length (li1 and met1, nm, the "
+            "router's own count) and wire capacitance (fF: every parasitic capacitor on the net "
+            "in Magic's RC extraction of the cell, ground and coupling; keeperroute/char/"
+            "wirecap.py).", "",
+            "| cell | net | li1 nm | met1 nm | wire C fF |", "|---|---|---|---|---|"]
+    from .char.wirecap import dynamic_caps
     for name in all_cells():
         sub, ann = read_cell(name)
         cell = built[name]
-        for net, role in sorted(ann.roles.items()):
-            if role == "dynamic":
-                ln = cell["route_lengths"].get(net, {})
-                out.append(f"| {name} | {net} | {ln.get('li1', 0)} | {ln.get('met1', 0)} |")
+        dyn = [net for net, role in sorted(ann.roles.items()) if role == "dynamic"]
+        caps = dynamic_caps(name, dyn) if dyn else {}
+        for net in dyn:
+            ln = cell["route_lengths"].get(net, {})
+            out.append(f"| {name} | {net} | {ln.get('li1', 0)} | {ln.get('met1', 0)} | "
+                       f"{caps[net] * 1e15:.2f} |")
     lib = set(all_cells())
     pending = sorted(p.stem for p in CELLS.glob("kr_hd__*.spice") if p.stem not in lib)
     out += ["", "## Designed, not yet in the library", "",

@@ -203,3 +203,10 @@ def test_lint_catches_a_small_met1_hole_and_repair_fills_it():
     assert [v.rule for v in lint(ring)] == ["m1.7"]
     fixed, left = repair(ring)
     assert left == [] and len(fixed) == len(ring) + 1
+
+
+def test_net_capacitance_sums_the_net_and_its_pieces_only():
+    from keeperroute.char.wirecap import net_capacitance
+    pex = "C0 X a_1# 1f\nC1 X.t0 VGND 0.5f\nC2 XB VGND 7f\nC3 Y X.n2 250a\nR0 X X.t0 10\n"
+    assert abs(net_capacitance(pex, "X") - 1.75e-15) < 1e-21
+    assert net_capacitance(pex, "Z") == 0.0
