@@ -13,6 +13,9 @@ SRC := $(wildcard keeperroute/*.py keeperroute/writers/*.py)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF_BUILT := $(CELLS:%=build/lef/%.lef)
 CHECKS := $(CELLS:%=build/check/%.ok)
+# the block's part of make test: blockpre until every kr input pin has a router access point
+# (docs/block.md), then block
+BLOCK_TEST ?= blockpre
 
 .PHONY: all library test unit signoff bench clean venv lefcheck
 all: library
@@ -59,6 +62,7 @@ test: $(VENV)/.stamp
 	$(MAKE) --no-print-directory lefcheck
 	$(MAKE) --no-print-directory unit
 	$(MAKE) --no-print-directory -k -j$(NPROC) signoff
+	$(MAKE) --no-print-directory $(BLOCK_TEST)
 
 bench: $(VENV)/.stamp
 	$(KR) bench --runs 5 $(CELLS)
@@ -67,3 +71,4 @@ clean:
 	rm -rf build
 
 include char.mk
+include block.mk

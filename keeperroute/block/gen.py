@@ -1,0 +1,292 @@
+"""Generate the block from cells/LIBRARY (data-driven; no cell name is written here).
+
+Structure (``LANES`` bit lanes, one clock ``clk``)::
+
+    din -> kit glue (xor) -> [gap 0: comb chain] -> FF stage 0 -> [gap 1] -> FF stage 1 ...
+        -> [gap S] -> kit glue (xor) -> dout
+
+* every single-supply flip-flop cell of the library gives ``STAGES_PER_FF`` pipeline
+  stages; stages of different types alternate, so each type drives each other type;
+* every single-supply combinational cell is placed in a gap, round-robin, on every lane
+  (so each appears at least ``LANES`` times); its first data input takes the lane, any
+  other input the neighbouring lane, an isolation enable a kit-register output;
+* cells with a supply other than VPWR/VGND (VDDL: shifters, the level-converting flip-flop)
+  belong to a VDDL island, which needs its own PDN in the flow: :func:`island_part` is the
+  place for it and refuses until then, so a new two-supply cell cannot silently stay out.
+
+The same netlist is rendered twice: with cell instances (the block, ``kr_block``) and as
+behaviour from the annotations' functions (the reference, ``kr_block_ref``) that the
+gate-level simulation compares with the routed netlist.
+"""
+from __future__ import annotations
+
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..char.cellinfo import CellInfo, library_cells, read_cell
+
+ROOT = Path(__file__).resolve().parents[2]
+CASE_DIR = ROOT / "tests" / "cases" / "block"
+TOP = "kr_block"
+LANES = 2
+STAGES_PER_FF = 2
+CLOCK_PERIOD_NS = 4.0
+IO_DELAY_NS = 0.5
+SINGLE_SUPPLY = {"VPWR", "VGND"}
+
+
+@dataclass
+class Inst:
+    cell: CellInfo
+    name: str
+    conn: dict[str, str]            # pin -> net
+
+
+@dataclass
+class Block:
+    insts: list[Inst] = field(default_factory=list)
+    assigns: list[tuple[str, str]] = field(default_factory=list)   # (net, verilog expr) glue
+    wires: list[str] = field(default_factory=list)
+    regs: list[tuple[str, str]] = field(default_factory=list)      # kit-register glue (q, d)
+    inputs: list[str] = field(default_factory=lambda: ["clk", f"din[{LANES - 1}:0]"])
+    outputs: list[str] = field(default_factory=lambda: [f"dout[{LANES - 1}:0]"])
+    stages: int = 0
+
+    def wire(self, name: str) -> str:
+        self.wires.append(name)
+        return name
+
+
+def classify(cells: list[str]) -> tuple[list[CellInfo], list[CellInfo], list[CellInfo]]:
+    """(flip-flops, combinational cells, two-supply cells), each in LIBRARY order."""
+    ffs, comb, island = [], [], []
+    for name in cells:
+        info = read_cell(name)
+        if set(info.supplies) - SINGLE_SUPPLY:
+            island.append(info)
+        elif info.sequential:
+            ffs.append(info)
+        else:
+            comb.append(info)
+    return ffs, comb, island
+
+
+def island_part(block: Block, island: list[CellInfo]) -> None:
+    """The VDDL island (level shifters, isolation on the VDDL side, the level-converting
+    flip-flop). Needs, in the flow, a VDDL PDN on the layer of the cells' VDDL pins and
+    global connections; not written yet, so refuse rather than leave the cells out."""
+    if island:
+        raise NotImplementedError(
+            "two-supply cells need the VDDL island of the block (keeperroute/block/gen.py "
+            "island_part and a VDDL PDN in flow/block): " + ", ".join(c.name for c in island))
+
+
+def build(cells: list[str] | None = None) -> Block:
+    ffs, comb, island = classify(cells or library_cells())
+    if not ffs:
+        raise ValueError("the block needs at least one flip-flop cell in cells/LIBRARY")
+    b = Block()
+    order = [ffs[i % len(ffs)] for i in range(STAGES_PER_FF * len(ffs))]
+    b.stages = len(order)
+    gaps: list[list[CellInfo]] = [[] for _ in range(len(order) + 1)]
+    for i in range(max(len(gaps), len(comb))):
+        if comb:
+            gaps[i % len(gaps)].append(comb[i % len(comb)])
+    # isolation enables come from a kit register, loaded from an input
+    iso_en = None
+    if any(read_iso(c) for c in comb):
+        b.inputs.append("iso_in")
+        iso_en = b.wire("iso_q")
+        b.regs.append((iso_en, "iso_in"))
+    # input glue: lane 0 takes din[0], lane i>0 takes din[i] ^ din[i-1]
+    lanes = []
+    for l in range(LANES):
+        n = b.wire(f"l{l}_in")
+        b.assigns.append((n, "din[0]" if l == 0 else f"din[{l}] ^ din[{l - 1}]"))
+        lanes.append(n)
+    count: dict[str, int] = {}
+
+    def name(info: CellInfo) -> str:
+        k = count.get(info.base + str(info.drive), 0)
+        count[info.base + str(info.drive)] = k + 1
+        return f"u_{info.base}{info.drive}_{k}"
+
+    for g, chain in enumerate(gaps):
+        for info in chain:
+            new = []
+            for l in range(LANES):
+                conn = {}
+                iso = read_iso(info)
+                others = [p for p in info.inputs if p != (iso or {}).get("enable")]
+                for j, p in enumerate(others):
+                    conn[p] = lanes[(l + j) % LANES]
+                if iso:
+                    conn[iso["enable"]] = iso_en
+                out = b.wire(f"l{l}_g{g}_{info.base}{info.drive}_{len(b.insts)}")
+                conn[info.outputs[0].pin] = out
+                for o in info.outputs[1:]:
+                    conn[o.pin] = b.wire(f"{out}_{o.pin}")
+                b.insts.append(Inst(info, name(info), conn))
+                new.append(out)
+            lanes = new
+        if g < len(order):
+            info = order[g]
+            new = []
+            for l in range(LANES):
+                q = b.wire(f"l{l}_s{g}_q")
+                conn = {info.inputs[0]: lanes[l], info.clock: "clk", info.outputs[0].pin: q}
+                b.insts.append(Inst(info, name(info), conn))
+                new.append(q)
+            lanes = new
+    island_part(b, island)
+    for l in range(LANES):
+        b.assigns.append((f"dout[{l}]", lanes[0] if l == 0 else f"{lanes[l]} ^ {lanes[l - 1]}"))
+    return b
+
+
+def read_iso(info: CellInfo) -> dict | None:
+    import tomllib
+    data = tomllib.loads((ROOT / "cells" / f"{info.name}.toml").read_text())
+    return data.get("cell", {}).get("isolation")
+
+
+def _ports(b: Block) -> list[str]:
+    return [p.split("[")[0] for p in b.inputs] + [p.split("[")[0] for p in b.outputs]
+
+
+def _header(b: Block, top: str) -> list[str]:
+    out = [f"module {top} ({', '.join(_ports(b))});"]
+    out += [f"    input {p if '[' not in p else '[' + p.split('[')[1] + ' ' + p.split('[')[0]};"
+            for p in b.inputs]
+    out += [f"    output {'[' + p.split('[')[1] + ' ' + p.split('[')[0]};" for p in b.outputs]
+    out += [f"    wire {w};" for w in b.wires]
+    return out
+
+
+def verilog(b: Block) -> str:
+    """The block: cell instances kept through synthesis, glue as assigns (kit cells)."""
+    out = ["// Generated by `python -m keeperroute.block gen` from cells/LIBRARY: do not edit.",
+           f"// {b.stages} flip-flop stages x {LANES} lanes on one clock.", ""]
+    out += _header(b, TOP)
+    for q, d in b.regs:
+        out += [f"    reg {q}_r;", f"    always @(posedge clk) {q}_r <= {d};",
+                f"    assign {q} = {q}_r;"]
+    for n, e in b.assigns:
+        out.append(f"    assign {n} = {e};")
+    for i in b.insts:
+        pins = ", ".join(f".{p}({n})" for p, n in i.conn.items())
+        out.append(f"    (* keep *) {i.cell.name} {i.name} ({pins});")
+    out += ["endmodule", ""]
+    return "\n".join(out)
+
+
+def reference(b: Block) -> str:
+    """Behavioural twin of the block, from the annotations' functions (for simulation)."""
+    out = ["// Generated by `python -m keeperroute.block gen`: behaviour of kr_block from the",
+           "// cells' annotated functions; the simulation compares the routed netlist with it.",
+           ""]
+    out += _header(b, TOP + "_ref")
+    for q, d in b.regs:
+        out += [f"    reg {q}_r;", f"    always @(posedge clk) {q}_r <= {d};",
+                f"    assign {q} = {q}_r;"]
+    for n, e in b.assigns:
+        out.append(f"    assign {n} = {e};")
+    for i in b.insts:
+        env = {p: n for p, n in i.conn.items()}
+        for o in i.cell.outputs:
+            rhs = o.expr.fmt("verilog", env)
+            if o.edge:
+                out += [f"    reg {i.name}_{o.pin};",
+                        f"    always @({o.edge} {env[o.clock]}) {i.name}_{o.pin} <= {rhs};",
+                        f"    assign {env[o.pin]} = {i.name}_{o.pin};"]
+            else:
+                out.append(f"    assign {env[o.pin]} = {rhs};")
+    out += ["endmodule", ""]
+    return "\n".join(out)
+
+
+def testbench(b: Block, cycles: int = 64) -> str:
+    """Random data into the routed netlist and the reference; compare after the fill."""
+    extra = [p for p in b.inputs if p not in ("clk",) and not p.startswith("din")]
+    conn = ", ".join([".clk(clk)", ".din(din)"] + [f".{p}({p})" for p in extra])
+    out = ["// Generated by `python -m keeperroute.block gen`.", "`timescale 1ns / 1ps",
+           "module tb;", "    reg clk = 0;", f"    reg [{LANES - 1}:0] din = 0;"]
+    out += [f"    reg {p} = 1;" for p in extra]
+    out += [f"    wire [{LANES - 1}:0] dout, dref;",
+            f"    {TOP} u_dut ({conn}, .dout(dout));",
+            f"    {TOP}_ref u_ref ({conn}, .dout(dref));",
+            "    always #5 clk = ~clk;",
+            "    integer i, bad = 0, checked = 0, ones = 0, seed = 7;",
+            "    initial begin",
+            f"        for (i = 0; i < {cycles}; i = i + 1) begin",
+            "            @(negedge clk);",
+            f"            if (i > {b.stages + 1}) begin",
+            "                checked = checked + 1;",
+            "                ones = ones + dout[0];",
+            "                if (dout !== dref) begin",
+            "                    bad = bad + 1;",
+            "                    $display(\"MISMATCH cycle %0d dout=%b ref=%b\", i, dout, dref);",
+            "                end",
+            "            end",
+            "            din = $random(seed);",
+            "        end",
+            "        $display(\"BLOCK_SIM checked=%0d mismatches=%0d ones=%0d\", checked, bad, ones);",
+            "        $finish;",
+            "    end",
+            "endmodule", ""]
+    return "\n".join(out)
+
+
+def sdc(b: Block) -> str:
+    ins = " ".join(f"[get_ports {p.split('[')[0]}*]" for p in b.inputs if p != "clk")
+    return "\n".join([
+        "# Generated by `python -m keeperroute.block gen`.",
+        f"create_clock -name clk -period {CLOCK_PERIOD_NS} [get_ports clk]",
+        "set_clock_uncertainty 0.1 [get_clocks clk]",
+        f"set_input_delay {IO_DELAY_NS} -clock clk [list {ins}]",
+        f"set_output_delay {IO_DELAY_NS} -clock clk [get_ports dout*]",
+        "set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]",
+        "set_load 0.01 [all_outputs]",
+        ""])
+
+
+def dont_touch(b: Block) -> str:
+    """ORFS PRE_FLOORPLAN hook: keep the combinational kr cells (remove_buffers and the
+    resizer would take out a buffer or an inverter pair). Flip-flops are not dont_touch:
+    that stops CTS (TOOLFLOW)."""
+    names = " ".join(i.name for i in b.insts if not i.cell.sequential)
+    return f"# Generated.\nset_dont_touch [get_cells {{{names}}}]\n"
+
+
+FILES = {f"{TOP}.v": verilog, f"{TOP}_ref.v": reference, "tb.v": testbench,
+         f"{TOP}.sdc": sdc, "dont_touch.tcl": dont_touch}
+
+
+def write(out: Path, cells: list[str] | None = None) -> list[Path]:
+    b = build(cells)
+    out.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for fname, fn in FILES.items():
+        p = out / fname
+        p.write_text(fn(b))
+        paths.append(p)
+    return paths
+
+
+def summary(b: Block) -> str:
+    from collections import Counter
+    c = Counter(i.cell.name for i in b.insts)
+    return ", ".join(f"{k} x{v}" for k, v in c.items())
+
+
+def main(argv: list[str]) -> int:
+    out = Path(argv[0]) if argv else CASE_DIR
+    for p in write(out):
+        print(f"wrote {p}")
+    print("cells:", summary(build()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

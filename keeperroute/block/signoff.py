@@ -1,0 +1,398 @@
+"""Sign-off of the routed block: ``python -m keeperroute.block.signoff STEP``.
+
+Each step writes ``build/block/<STEP>.json`` and exits non-zero when the check fails; the
+tools exit 0 whatever they find, so every verdict comes from parsed output (TOOLFLOW.md).
+Steps: sta_{synth,route}_{tt,ss}, drc_magic, drc_klayout, lvs, sim, xor, report.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import gdstk
+
+from ..char.cellinfo import library_cells
+from ..signoff._env import kit_gds, kit_spice, netgen_setup, pdk_dir, run_tool
+from ..signoff.compose import cell_boundary, load_cell
+from ..signoff.drc import klayout_drc, magic_drc
+from ..signoff.lvs import FAIL_STRINGS, _json_reasons, extract_lvs
+from .gen import TOP
+
+ROOT = Path(__file__).resolve().parents[2]
+B = ROOT / "build" / "block"
+RES = B / "orfs" / "results" / "sky130hd" / TOP / "base"
+LOGS = B / "orfs" / "logs" / "sky130hd" / TOP / "base"
+REPORTS = B / "orfs" / "reports" / "sky130hd" / TOP / "base"
+GDS = B / "final.gds"
+FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+CASE = ROOT / "tests" / "cases" / "block"
+NPROC = min(3, os.cpu_count() or 1)
+
+# CI corners: the kit has no 125 C Liberty (it stops at ss 100C), so the slow corner pairs
+# the kit's ss_100C_1v60 with kr_hd's ss_125C_1v60 (same voltage).
+CORNERS = {
+    "tt": [FLOW_HOME / "platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib",
+           ROOT / "lib/liberty/kr_hd__tt_027C_1v80.lib"],
+    "ss": [None, ROOT / "lib/liberty/kr_hd__ss_125C_1v60.lib"],
+}
+
+
+def kit_lib(corner: str) -> Path:
+    if corner == "ss":
+        return pdk_dir() / "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib"
+    return CORNERS[corner][0]
+
+
+def _out(step: str, data: dict, ok: bool) -> int:
+    data = {"step": step, "ok": ok, **data}
+    (B / f"{step}.json").write_text(json.dumps(data, indent=1) + "\n")
+    print(f"{'PASS' if ok else 'FAIL'} block {step}: "
+          + ", ".join(f"{k}={v}" for k, v in data.items()
+                      if k not in ("step", "ok") and not isinstance(v, (list, dict))))
+    return 0 if ok else 1
+
+
+# --------------------------------------------------------------------------- STA
+def sta(stage: str, corner: str) -> int:
+    step = f"sta_{stage}_{corner}"
+    wd = B / step
+    wd.mkdir(parents=True, exist_ok=True)
+    libs = [kit_lib(corner), CORNERS[corner][1]]
+    if stage == "synth":
+        net, sdc, spef = RES / "1_synth.v", RES / "1_synth.sdc", None
+    else:
+        net, sdc, spef = RES / "6_final.v", RES / "6_final.sdc", RES / "6_final.spef"
+    if not net.is_file():          # newer ORFS keeps the synthesised netlist in 1_2_yosys.v
+        net = RES / "1_2_yosys.v"
+    for p in [*libs, net, sdc] + ([spef] if spef else []):
+        if not p.is_file():
+            raise SystemExit(f"missing {p}")
+    lines = [f"read_liberty {p}" for p in libs] + [
+        f"read_verilog {net}", f"link_design {TOP}", f"read_sdc {sdc}"]
+    if spef:
+        lines += [f"read_spef {spef}", "set_propagated_clock [all_clocks]"]
+    lines += [
+        "puts KR_SETUP_BEGIN", "check_setup -verbose", "puts KR_SETUP_END",
+        "report_checks -path_delay max -fields {slew cap input_pins} -digits 3",
+        "report_checks -path_delay min -fields {slew cap input_pins} -digits 3",
+        "puts \"KR_WNS_MAX [sta::format_time [sta::worst_slack_cmd max] 4]\"",
+        "puts \"KR_WNS_MIN [sta::format_time [sta::worst_slack_cmd min] 4]\"",
+        "puts \"KR_TNS_MAX [sta::format_time [sta::total_negative_slack_cmd max] 4]\"",
+        # every kr flip-flop's D pin must carry a setup and a hold check
+        "set n 0",
+        "foreach p [get_pins -hierarchical */D] {",
+        "  set c [get_property [get_cells -of_objects $p] ref_name]",
+        "  if {[string match kr_hd__* $c]} {",
+        "    incr n",
+        "    set s [get_property $p slack_max]; set h [get_property $p slack_min]",
+        "    puts \"KR_FFD [get_full_name $p] $c $s $h\"",
+        "  }",
+        "}",
+        "puts \"KR_NFF $n\"",
+        "report_check_types -max_slew -max_capacitance -max_fanout -violators",
+        "puts KR_DONE", "exit"]
+    script = wd / "sta.tcl"
+    script.write_text("\n".join(lines) + "\n")
+    res = run_tool(["sta", "-no_init", "-exit", str(script)], wd, wd / "sta.log")
+    out = res.stdout + res.stderr
+    if "KR_DONE" not in out:
+        raise SystemExit(f"sta gave no result; see {wd / 'sta.log'}")
+    setup = out.split("KR_SETUP_BEGIN", 1)[1].split("KR_SETUP_END", 1)[0]
+    kr_warn = [ln for ln in out.splitlines()
+               if re.search(r"warning", ln, re.I) and "kr_hd" in ln]
+    unconstrained = [ln.strip() for ln in setup.splitlines() if ln.strip()]
+    wns = float(re.search(r"KR_WNS_MAX (\S+)", out).group(1))
+    whs = float(re.search(r"KR_WNS_MIN (\S+)", out).group(1))
+    tns = float(re.search(r"KR_TNS_MAX (\S+)", out).group(1))
+    ffd = re.findall(r"KR_FFD (\S+) (\S+) (\S+) (\S+)", out)
+    no_check = [f for f in ffd if not _finite(f[2]) or not _finite(f[3])]
+    ok = wns >= 0 and whs >= 0 and not kr_warn and not unconstrained and not no_check \
+        and len(ffd) > 0
+    return _out(step, {"setup_wns_ns": wns, "hold_wns_ns": whs, "tns_ns": tns,
+                       "kr_flops_checked": len(ffd), "kr_warnings": kr_warn,
+                       "check_setup": unconstrained[:20], "unchecked_flops": no_check,
+                       "libs": [str(p) for p in libs], "spef": bool(spef),
+                       "seconds": round(res.seconds, 1)}, ok)
+
+
+def _finite(s: str) -> bool:
+    try:
+        return abs(float(s)) < 1e20
+    except ValueError:
+        return False
+
+
+# --------------------------------------------------------------------------- DRC
+def drc_magic() -> int:
+    r = magic_drc(GDS, TOP, B / "drc_magic")
+    return _out("drc_magic", {"count": r.count, "rules": r.items[:50],
+                              "seconds": round(r.seconds, 1)}, r.count == 0)
+
+
+def pins_on_drawing(src: Path, dst: Path) -> Path:
+    """ORFS writes IO pins on the pin purpose only (xx/16); KLayout's deck checks drawing
+    (xx/20): copy the top cell's pin shapes onto drawing (TOOLFLOW). No rule is dropped."""
+    lib = gdstk.read_gds(str(src))
+    top = next(c for c in lib.top_level() if c.name == TOP)
+    n = 0
+    for p in list(top.polygons):
+        if p.datatype == 16 and p.layer in (67, 68, 69, 70, 71, 72):
+            q = p.copy()
+            q.datatype = 20
+            top.add(q)
+            n += 1
+    lib.write_gds(str(dst))
+    return dst
+
+
+def drc_klayout() -> int:
+    wd = B / "drc_klayout"
+    wd.mkdir(parents=True, exist_ok=True)
+    gds = pins_on_drawing(GDS, wd / "final_pins.gds")
+    r = klayout_drc(gds, TOP, wd, threads=NPROC)
+    return _out("drc_klayout", {"count": r.count, "rules": r.items[:50],
+                                "seconds": round(r.seconds, 1)}, r.count == 0)
+
+
+# --------------------------------------------------------------------------- LVS
+def lvs() -> int:
+    wd = B / "lvs"
+    wd.mkdir(parents=True, exist_ok=True)
+    t0 = time.monotonic()
+    pv = wd / f"{TOP}.pwr.v"
+    tcl = wd / "write_verilog.tcl"
+    tcl.write_text("\n".join([
+        f"read_db {RES / '6_final.odb'}",
+        "set phys {}",
+        "foreach lib [[ord::get_db] getLibs] { foreach m [$lib getMasters] {",
+        "  if {[regexp {__(tapvpwrvgnd|fill|decap|tap)_} [$m getName]]} { lappend phys [$m getName] }",
+        "} }",
+        f"write_verilog -include_pwr_gnd -remove_cells $phys {pv}",
+        "puts KR_DONE", "exit", ""]))
+    r = run_tool(["openroad", "-no_init", "-exit", str(tcl)], wd, wd / "write_verilog.log")
+    if "KR_DONE" not in r.stdout or not pv.is_file():
+        raise SystemExit(f"openroad write_verilog failed; see {wd / 'write_verilog.log'}")
+    layout = extract_lvs(GDS, TOP, wd)
+    cells = [ROOT / "cells" / f"{c}.spice" for c in library_cells()]
+    report = wd / f"{TOP}.lvs.out"
+    js = report.with_suffix(".json")
+    for p in (report, js):
+        p.unlink(missing_ok=True)
+    script = wd / "netgen.tcl"
+    script.write_text("\n".join([
+        f"set layout [readnet spice {layout}]",
+        f"set sch [readnet verilog {pv}]",
+        f"readnet spice {kit_spice()} $sch",
+        *[f"readnet spice {c} $sch" for c in cells],
+        f"lvs \"$layout {TOP}\" \"$sch {TOP}\" {netgen_setup()} {report} -json",
+        "quit", ""]))
+    res = run_tool(["netgen", "-batch", "source", str(script)], wd, wd / "netgen.log",
+                   timeout=1800)
+    if not report.is_file():
+        raise SystemExit(f"netgen wrote no report; see {wd / 'netgen.log'}")
+    text = report.read_text(errors="replace") + "\n" + res.stdout
+    finals = re.findall(r"Final result:\s*(.*)", text)
+    final = finals[-1].strip() if finals else "none"
+    reasons = [] if final.startswith("Circuits match uniquely") else [f"final: {final}"]
+    top_part = text  # failure strings anywhere fail (sub-cell mismatches included)
+    for s in FAIL_STRINGS:
+        hits = [ln.strip() for ln in top_part.splitlines() if s in ln]
+        if hits:
+            reasons.append(hits[0])
+    reasons += _json_reasons(js, TOP)
+    counts = {}
+    m = re.findall(r"Number of devices:\s*(\d+)\s*\|\s*Number of devices:\s*(\d+)", text)
+    if m:
+        counts["devices"] = m[-1]
+    m = re.findall(r"Number of nets:\s*(\d+)\s*\|\s*Number of nets:\s*(\d+)", text)
+    if m:
+        counts["nets"] = m[-1]
+    return _out("lvs", {"final": final, "reasons": list(dict.fromkeys(reasons)),
+                        "counts": counts, "seconds": round(time.monotonic() - t0, 1)},
+                not reasons)
+
+
+# --------------------------------------------------------------------------- simulation
+def sim(stage: str = "route") -> int:
+    step = "sim" if stage == "route" else f"sim_{stage}"
+    net = RES / ("6_final.v" if stage == "route" else "1_2_yosys.v")
+    wd = B / step
+    wd.mkdir(parents=True, exist_ok=True)
+    kitv = pdk_dir() / "libs.ref/sky130_fd_sc_hd/verilog"
+    vvp = wd / "sim.vvp"
+    args = ["iverilog", "-g2012", "-gspecify", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-o", str(vvp),
+            "-s", "tb", str(kitv / "primitives.v"), str(kitv / "sky130_fd_sc_hd.v"),
+            str(ROOT / "lib/verilog/kr_hd.v"), str(net),
+            str(CASE / f"{TOP}_ref.v"), str(CASE / "tb.v")]
+    c = run_tool(args, wd, wd / "iverilog.log")
+    if c.returncode != 0:
+        raise SystemExit(f"iverilog failed; see {wd / 'iverilog.log'}")
+    r = run_tool(["vvp", "-n", str(vvp)], wd, wd / "vvp.log")
+    m = re.search(r"BLOCK_SIM checked=(\d+) mismatches=(\d+) ones=(\d+)", r.stdout)
+    if not m:
+        raise SystemExit(f"simulation printed no result; see {wd / 'vvp.log'}")
+    checked, bad, ones = map(int, m.groups())
+    mism = [ln for ln in r.stdout.splitlines() if ln.startswith("MISMATCH")][:10]
+    ok = checked > 20 and bad == 0 and 0 < ones < checked
+    return _out(step, {"netlist": net.name, "cycles_checked": checked, "mismatches": bad, "ones_on_dout0": ones,
+                        "first_mismatches": mism,
+                        "seconds": round(c.seconds + r.seconds, 1)}, ok)
+
+
+# --------------------------------------------------------------------------- XOR
+XOR_LAYERS = {"diff": (65, 20), "poly": (66, 20), "li1": (67, 20), "met1": (68, 20)}
+
+
+def _layer_polys(cell: gdstk.Cell, mirror: bool) -> dict[str, list]:
+    (x0, y0), (x1, _) = cell_boundary(cell)
+    out = {}
+    for name, (l, d) in XOR_LAYERS.items():
+        polys = cell.get_polygons(depth=None, layer=l, datatype=d)
+        polys = [p.copy().translate(-x0, -y0) for p in polys]
+        if mirror:
+            polys = [p.mirror(((x1 - x0) / 2, 0), ((x1 - x0) / 2, 1)) for p in polys]
+        out[name] = gdstk.boolean(polys, [], "or", precision=1e-4) if polys else []
+    return out
+
+
+def _area(polys) -> float:
+    return sum(p.area() for p in polys)
+
+
+def xor() -> int:
+    """XOR of diff/poly/li1/met1 of each kr cell against every kit cell of its width (as
+    placed and mirrored in x); equal means no XOR area on all four layers."""
+    t0 = time.monotonic()
+    kit = gdstk.read_gds(str(kit_gds()))
+    by_width: dict[int, list[gdstk.Cell]] = {}
+    for c in kit.cells:
+        if not c.name.startswith("sky130_fd_sc_hd__"):
+            continue
+        try:
+            (a, _), (b, _) = cell_boundary(c)
+        except ValueError:
+            continue
+        by_width.setdefault(round((b - a) * 1000), []).append(c)
+    rows, ok = [], True
+    for name in library_cells():
+        mine = load_cell(ROOT / "build" / "gds" / f"{name}.gds", name)
+        (a, _), (b, _) = cell_boundary(mine)
+        w = round((b - a) * 1000)
+        m = _layer_polys(mine, False)
+        best = None
+        for kc in by_width.get(w, []):
+            for mirror in (False, True):
+                k = _layer_polys(kc, mirror)
+                x = {ly: _area(gdstk.boolean(m[ly], k[ly], "xor", precision=1e-4))
+                     for ly in XOR_LAYERS}
+                u = sum(_area(gdstk.boolean(m[ly], k[ly], "or", precision=1e-4))
+                        for ly in XOR_LAYERS) or 1.0
+                frac = sum(x.values()) / u
+                if best is None or frac < best[1]:
+                    best = (kc.name + (" (mirrored)" if mirror else ""), frac, x)
+        equal = best is not None and sum(best[2].values()) < 1e-6
+        ok &= not equal
+        rows.append({"cell": name, "width_um": w / 1000,
+                     "kit_cells_compared": len(by_width.get(w, [])),
+                     "closest": best[0] if best else None,
+                     "xor_over_union": round(best[1], 4) if best else None,
+                     "xor_um2": {k: round(v, 3) for k, v in best[2].items()} if best else None,
+                     "equal": equal})
+        print(rows[-1])
+    return _out("xor", {"cells": rows, "seconds": round(time.monotonic() - t0, 1)}, ok)
+
+
+# --------------------------------------------------------------------------- report
+def _j(step: str) -> dict:
+    p = B / f"{step}.json"
+    return json.loads(p.read_text()) if p.is_file() else {}
+
+
+def block_stats() -> dict:
+    """Die and core size, instance counts and utilisation from the final ODB."""
+    wd = B / "stats"
+    wd.mkdir(parents=True, exist_ok=True)
+    tcl = wd / "stats.tcl"
+    tcl.write_text("\n".join([
+        f"read_db {RES / '6_final.odb'}",
+        "set b [ord::get_db_block]",
+        "set d [$b getDieArea]; set c [$b getCoreArea]; set u [$b getDbUnitsPerMicron]",
+        "puts \"KR_DIE [expr {[$d dx]/double($u)}] [expr {[$d dy]/double($u)}]\"",
+        "puts \"KR_CORE [expr {[$c dx]/double($u)}] [expr {[$c dy]/double($u)}]\"",
+        "foreach i [$b getInsts] { set m [$i getMaster]",
+        "  puts \"KR_INST [$m getName] [expr {[$m getWidth]*[$m getHeight]/double($u*$u)}]\" }",
+        "exit", ""]))
+    r = run_tool(["openroad", "-no_init", "-exit", str(tcl)], wd, wd / "stats.log")
+    die = tuple(map(float, re.search(r"KR_DIE (\S+) (\S+)", r.stdout).groups()))
+    core = tuple(map(float, re.search(r"KR_CORE (\S+) (\S+)", r.stdout).groups()))
+    from collections import Counter
+    n, area = Counter(), Counter()
+    for m, a in re.findall(r"KR_INST (\S+) (\S+)", r.stdout):
+        n[m] += 1
+        area[m] += float(a)
+    phys = re.compile(r"__(tapvpwrvgnd|fill|decap)_")
+    std = {m: k for m, k in n.items() if not phys.search(m)}
+    std_area = sum(a for m, a in area.items() if not phys.search(m))
+    return {"die": die, "core": core, "counts": dict(n), "std_cells": sum(std.values()),
+            "kr_cells": {m: k for m, k in n.items() if m.startswith("kr_hd__")},
+            "taps": sum(k for m, k in n.items() if "tapvpwrvgnd" in m),
+            "std_area_um2": std_area, "util": std_area / (core[0] * core[1])}
+
+
+def report() -> int:
+    s = block_stats()
+    t_orfs = (B / "orfs.time").read_text().split()[1] if (B / "orfs.time").is_file() else "?"
+    L = ["# kr_block: the test block (issue 6)", "",
+         "Generated by `make block` (python -m keeperroute.block.signoff report).", "",
+         f"- die {s['die'][0]:.2f} x {s['die'][1]:.2f} um, core {s['core'][0]:.2f} x "
+         f"{s['core'][1]:.2f} um; {s['std_cells']} cells placed ({s['taps']} kit taps not "
+         f"counted), utilisation {100 * s['util']:.1f} % of the core",
+         "- kr_hd cells: " + ", ".join(f"{k} x{v}" for k, v in sorted(s["kr_cells"].items())),
+         "- kit cells: " + ", ".join(f"{k.removeprefix('sky130_fd_sc_hd__')} x{v}"
+                                    for k, v in sorted(s["counts"].items())
+                                    if k.startswith("sky130") and "fill" not in k
+                                    and "tapvpwrvgnd" not in k and "decap" not in k),
+         "", "| check | result | s |", "|---|---|---|"]
+    for st in ("sta_synth_tt", "sta_synth_ss", "sta_route_tt", "sta_route_ss"):
+        j = _j(st)
+        L.append(f"| {st} | {'PASS' if j.get('ok') else 'FAIL'}: setup WNS "
+                 f"{j.get('setup_wns_ns')} ns, hold WNS {j.get('hold_wns_ns')} ns, "
+                 f"{j.get('kr_flops_checked')} kr flip-flops checked | {j.get('seconds')} |")
+    for st in ("drc_magic", "drc_klayout"):
+        j = _j(st)
+        L.append(f"| {st} | {'PASS' if j.get('ok') else 'FAIL'}: {j.get('count')} errors "
+                 f"{j.get('rules') or ''} | {j.get('seconds')} |")
+    j = _j("lvs")
+    L.append(f"| lvs | {'PASS' if j.get('ok') else 'FAIL'}: {j.get('final')} "
+             f"{j.get('counts')} {j.get('reasons') or ''} | {j.get('seconds')} |")
+    j = _j("sim")
+    L.append(f"| sim | {'PASS' if j.get('ok') else 'FAIL'}: {j.get('cycles_checked')} cycles, "
+             f"{j.get('mismatches')} mismatches | {j.get('seconds')} |")
+    j = _j("xor")
+    for r in j.get("cells", []):
+        L.append(f"| xor {r['cell']} | {'equal!' if r['equal'] else 'no equal'} among "
+                 f"{r['kit_cells_compared']} kit cells of {r['width_um']} um; closest "
+                 f"{r['closest']}, XOR/union {r['xor_over_union']} | |")
+    L += ["", f"ORFS run time {t_orfs} s (NUM_CORES {NPROC}); slow corner = kit "
+          "ss_100C_1v60 with kr_hd ss_125C_1v60 (the kit has no 125 C Liberty).", ""]
+    print("\n".join(L))
+    return 0
+
+
+def main(argv: list[str]) -> int:
+    step = argv[0]
+    m = re.fullmatch(r"sta_(synth|route)_(tt|ss)", step)
+    if m:
+        return sta(*m.groups())
+    fn = {"drc_magic": drc_magic, "drc_klayout": drc_klayout, "lvs": lvs, "sim": sim,
+          "xor": xor, "report": report, "sim_synth": lambda: sim("synth")}[step]
+    return fn()
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

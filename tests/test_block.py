@@ -1,0 +1,57 @@
+"""The test block's generator (issue 6): data-driven from cells/LIBRARY, no tools needed.
+
+The block's flow checks (ORFS, STA, DRC, LVS, simulation, XOR) are make targets
+(block.mk: `make blockpre` in make test, `make block` for all of them).
+"""
+from __future__ import annotations
+
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from keeperroute.block import gen
+from keeperroute.char.cellinfo import library_cells, read_cell
+
+
+def test_every_library_cell_twice():
+    b = gen.build()
+    n = Counter(i.cell.name for i in b.insts)
+    for c in library_cells():
+        assert n[c] >= 2, f"{c} used {n[c]} times in the block"
+
+
+def test_flops_on_one_clock_in_a_pipeline():
+    b = gen.build()
+    ffs = [i for i in b.insts if i.cell.sequential]
+    assert ffs and all(i.conn[i.cell.clock] == "clk" for i in ffs)
+    # each stage's D comes (through combinational cells only) from the previous stage's Q
+    drivers = {n: i for i in b.insts for o in i.cell.outputs for n in [i.conn[o.pin]]}
+    for i in ffs:
+        net = i.conn[i.cell.inputs[0]]
+        while net in drivers and not drivers[net].cell.sequential:
+            d = drivers[net]
+            net = d.conn[d.cell.inputs[0]]
+        assert net in drivers or net.endswith("_in"), f"{i.name}: D not from the pipeline"
+    types = {i.cell.name for i in ffs}
+    assert types == {c for c in library_cells() if read_cell(c).sequential
+                     and set(read_cell(c).supplies) <= gen.SINGLE_SUPPLY}
+
+
+def test_combinational_cells_are_dont_touch_flops_are_not():
+    b = gen.build()
+    text = gen.dont_touch(b)
+    for i in b.insts:
+        assert (i.name in text) == (not i.cell.sequential), i.name
+
+
+def test_two_supply_cell_is_refused_until_the_island_exists():
+    with pytest.raises(NotImplementedError, match="kr_hd__lsxc_1"):
+        gen.build(library_cells() + ["kr_hd__lsxc_1"])
+
+
+def test_committed_case_equals_generated(tmp_path: Path):
+    gen.write(tmp_path)
+    for f in gen.FILES:
+        assert (tmp_path / f).read_text() == (gen.CASE_DIR / f).read_text(), \
+            f"tests/cases/block/{f} is stale: run make blockgen"

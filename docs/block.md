@@ -1,0 +1,70 @@
+# The test block (issue 6)
+
+`make block` builds `kr_block`, a pipeline that uses every cell of `cells/LIBRARY`, through
+OpenROAD-flow-scripts (sky130hd) to `build/block/final.gds` and signs it off; `make blockpre`
+is the part that needs no routing, and is what `make test` runs today (`BLOCK_TEST` in the
+Makefile), because routing stops at pin access (below).
+
+## The block (tests/cases/block, generated)
+
+`python -m keeperroute.block.gen` (`make blockgen`) writes the block from the cells'
+annotations; `make block` fails if the committed files differ from the generated ones.
+Nothing in the generator names a cell:
+
+- every single-supply flip-flop gives two pipeline stages; stages of different types
+  alternate (ipdco_2, ipdcopcs_4, ipdco_2, ipdcopcs_4), two bit lanes, one clock `clk`;
+- every single-supply combinational cell is placed round-robin in the gaps between stages,
+  on both lanes (inv_1 x6, buf_2 x4 today); an extra data input takes the other lane, an
+  isolation enable (annotation `isolation = {enable = ...}`) a kit register;
+- kit glue: an XOR mixes the lanes at the input and at the output (Yosys maps them);
+- two-supply cells (VDDL) belong to a VDDL island that the block does not have yet:
+  `island_part` in `keeperroute/block/gen.py` refuses them (a test checks this) rather than
+  leaving them out silently. The island needs a VDDL PDN in `flow/block/` on the layer of
+  the cells' VDDL pins and global connections.
+- `kr_block_ref.v` is the same netlist written as behaviour from the annotated functions;
+  `tb.v` drives random data into the netlist and the reference and compares every cycle
+  after the pipeline has filled.
+- `dont_touch.tcl` (ORFS `PRE_FLOORPLAN_TCL`) keeps the combinational kr cells from
+  `remove_buffers`; flip-flops are not dont_touch (that stops CTS). The Liberty's unique
+  `cell_footprint` keeps the resizer from swapping kr cells.
+
+## Flow and checks (block.mk, keeperroute/block/signoff.py)
+
+| step | what |
+|---|---|
+| cts.ok | ORFS synth .. CTS (NUM_CORES = min(3, nproc)), log build/block/log/orfs_cts.log |
+| sta_synth_{tt,ss} | OpenSTA, synthesised netlist, ideal clock: setup and hold WNS >= 0, `check_setup -verbose` empty (no unconstrained endpoint, no missing clock), no warning naming a kr cell, every kr flip-flop D with a finite setup and hold slack |
+| sim_synth | Icarus, synthesised netlist + kit models (FUNCTIONAL) + lib/verilog/kr_hd.v (`-gspecify`) against the reference |
+| xor | diff/poly/li1/met1 of each kr cell XOR every kit cell of the same width, as placed and mirrored; fails on an equal (zero XOR) |
+| final.gds | ORFS route .. finish |
+| sta_route_{tt,ss} | OpenSTA on 6_final.v with OpenROAD's 6_final.spef, propagated clock |
+| drc_magic | Magic drc(full), flattened, count = 0 |
+| drc_klayout | the kit deck, FEOL+BEOL+off-grid, after copying ORFS pin shapes (xx/16) onto drawing (xx/20) |
+| lvs | Magic extraction of final.gds, netgen against `write_verilog -include_pwr_gnd` (taps and fillers removed) with the kit SPICE and every cells/<cell>.spice; unique match, no failure string |
+| sim | as sim_synth on the routed 6_final.v |
+
+CI corners: tt = kit tt_025C_1v80 + kr tt_027C_1v80; ss = kit ss_100C_1v60 + kr
+ss_125C_1v60 (the kit has no 125 C Liberty).
+
+## Status: routing stops at pin access (cell defect, not a flow setting)
+
+Global routing fails in DRT's pin access (`[ERROR DRT-0073] No access point`) for the data
+inputs of all four cells: kr_hd__inv_1/A, kr_hd__buf_2/A, kr_hd__ipdco_2/D,
+kr_hd__ipdcopcs_4/D. `python -m keeperroute.block.pinaccess` explains each from the
+committed LEF: every input pin is one 0.33 x 0.17 um li1 pad over the poly contact, and the
+cell's own met1 runs over it or within m1.2 (0.14 um) of any mcon landing pad (L1M1_PR) whose
+cut lies on the pad:
+
+| pin | li1 pin (um) | best mcon | met1 gap | blocking met1 (um) |
+|---|---|---|---|---|
+| inv_1/A | 0.525 1.080 0.855 1.250 | (0.61, 1.165) | 0.090 | net Y strap 0.815 0.565 0.985 1.840 |
+| buf_2/A | 0.305 1.080 0.635 1.250 | (0.39, 1.165) | 0.115 | net B (stage-1 output) 0.620 0.425 0.790 1.275 |
+| ipdco_2/D | 6.665 1.160 6.995 1.330 | (6.75, 1.245) | 0 (overlap) | met1 6.505 0.820 6.675 1.275 and 6.505 1.105 7.545 1.275 over the pin |
+| ipdcopcs_4/D | 0.445 1.160 0.775 1.330 | (0.53, 1.245) | 0 (overlap) | met1 0.315 0.565 0.485 1.615 and 0.315 1.105 1.115 1.275 over the pin |
+
+(The screen also lists the outputs buf_2/X, ipdco_2/Q, ipdcopcs_4/Q, where the blocking met1
+is probably the output's own strap, which a LEF OBS cannot say; DRT found access there.)
+Allowing li1 as the bottom routing layer does not help: DRT still reports the same pins.
+The fix belongs to the generator (pin pads with an mcon landing clear of other-net met1,
+same-net met1 declared in the PIN instead of OBS); `make block` then runs to the end, and
+`BLOCK_TEST` becomes `block`.
