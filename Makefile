@@ -13,9 +13,10 @@ SRC := $(wildcard keeperroute/*.py keeperroute/writers/*.py)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF_BUILT := $(CELLS:%=build/lef/%.lef)
 CHECKS := $(CELLS:%=build/check/%.ok)
-# the block's part of make test: blockpre until every kr input pin has a router access point
-# (docs/block.md), then block
-BLOCK_TEST ?= blockpre
+# the block's part of make test: blockpre (the kr block up to CTS) and blocktwin (every
+# route-side check on the kit twin) until every kr input pin has a router access point
+# (docs/block.md); then block
+BLOCK_TEST ?= blockpre blocktwin
 
 .PHONY: all library test unit signoff bench clean venv lefcheck
 all: library

@@ -3,7 +3,10 @@
 #   make block        generate tests/cases/block from cells/LIBRARY (must equal the committed
 #                     files), ORFS (sky130hd) to build/block/final.gds, then every sign-off
 #                     step below; each is a file target with its log in build/block/log.
-#   make blockclean   remove build/block.
+#   make blocktwin    the same flow on the kit twin (kit cells in place of the kr cells) in
+#                     build/block_twin: exercises the route-side steps while the kr cells
+#                     cannot be routed (docs/block.md).
+#   make blockclean   remove build/block and build/block_twin.
 #
 # Steps (python -m keeperroute.block.signoff STEP, results as JSON in build/block/):
 #   make blockpre     the steps that need no routing (run by make test, see docs/block.md)
@@ -16,9 +19,10 @@
 #   lvs                Magic extraction + netgen vs write_verilog -include_pwr_gnd
 #   sim                Icarus: routed netlist + Verilog models vs the behavioural reference
 #   xor                KLayout-style XOR (gdstk) of each kr cell against same-width kit cells
-BLOCK := build/block
+BLOCK ?= build/block
 BLOCK_LOG := $(BLOCK)/log
-BLOCK_CASE := tests/cases/block
+BLOCK_CASE ?= tests/cases/block
+BLOCK_TWIN ?=
 BLOCK_GEN := $(BLOCK)/gen
 ORFS_WORK := $(abspath $(BLOCK)/orfs)
 ORFS_RES := $(ORFS_WORK)/results/sky130hd/kr_block/base
@@ -29,9 +33,10 @@ BLOCK_ROUTE_STEPS := sta_route_tt sta_route_ss drc_magic drc_klayout lvs sim
 BLOCK_STEPS := $(BLOCK_PRE_STEPS) $(BLOCK_ROUTE_STEPS)
 BLOCK_NPROC ?= $(shell n=$$(nproc); echo $$(( n < 3 ? n : 3 )))
 
-.PHONY: block blockpre blockgen blockclean
+.PHONY: block blockpre blockgen blocktwin blockclean
 
-# generated case == committed case (like the LEF check)
+# generated case == committed case (like the LEF check); the kit twin is only generated
+ifeq ($(BLOCK_TWIN),)
 $(BLOCK)/gen.ok: $(BLOCK_SRC) $(BLOCK_FILES:%=$(BLOCK_CASE)/%) $(VENV)/.stamp
 	@mkdir -p $(BLOCK_GEN)
 	@$(PY) -m keeperroute.block.gen $(BLOCK_GEN) > $(BLOCK)/gen.log
@@ -39,6 +44,13 @@ $(BLOCK)/gen.ok: $(BLOCK_SRC) $(BLOCK_FILES:%=$(BLOCK_CASE)/%) $(VENV)/.stamp
 	  { echo "$(BLOCK_CASE)/$$f differs from the generated one (run make blockgen)"; exit 1; }; done
 	@grep '^cells:' $(BLOCK)/gen.log
 	@touch $@
+else
+$(BLOCK)/gen.ok: $(BLOCK_SRC) $(VENV)/.stamp
+	@mkdir -p $(BLOCK_CASE)
+	@$(PY) -m keeperroute.block.gen $(BLOCK_CASE) --twin > $(BLOCK)/gen.log
+	@echo "kit twin of the block in $(BLOCK_CASE)"
+	@touch $@
+endif
 
 blockgen: $(VENV)/.stamp
 	$(PY) -m keeperroute.block.gen $(BLOCK_CASE)
@@ -77,12 +89,13 @@ $(BLOCK_ROUTE_STEPS:%=$(BLOCK)/%.json): $(BLOCK)/final.gds
 
 $(BLOCK)/%.json: $(wildcard keeperroute/block/*.py)
 	@mkdir -p $(BLOCK_LOG)
-	@if $(PY) -m keeperroute.block.signoff $* > $(BLOCK_LOG)/$*.log 2>&1; then \
+	@if KR_BLOCK_DIR=$(BLOCK) KR_BLOCK_CASE=$(BLOCK_CASE) KR_BLOCK_TWIN=$(BLOCK_TWIN) $(PY) -m keeperroute.block.signoff $* > $(BLOCK_LOG)/$*.log 2>&1; then \
 	   tail -1 $(BLOCK_LOG)/$*.log; \
 	 else tail -15 $(BLOCK_LOG)/$*.log; echo "FAIL block $* (log $(BLOCK_LOG)/$*.log)"; exit 1; fi
 
 $(BLOCK)/report.md: $(BLOCK_STEPS:%=$(BLOCK)/%.json)
-	@$(PY) -m keeperroute.block.signoff report > $@
+	@KR_BLOCK_DIR=$(BLOCK) KR_BLOCK_CASE=$(BLOCK_CASE) KR_BLOCK_TWIN=$(BLOCK_TWIN) \
+	  $(PY) -m keeperroute.block.signoff report > $@
 	@cat $@
 
 block: $(BLOCK)/report.md
@@ -91,5 +104,10 @@ block: $(BLOCK)/report.md
 # STA at both corners, simulation of the synthesised netlist, XOR against the kit
 blockpre: $(BLOCK_PRE_STEPS:%=$(BLOCK)/%.json)
 
+# the same block with kit cells in place of the kr cells (route-side flow check, docs/block.md)
+blocktwin:
+	@$(MAKE) --no-print-directory BLOCK=build/block_twin BLOCK_CASE=build/block_twin/case \
+	  BLOCK_TWIN=1 block
+
 blockclean:
-	rm -rf $(BLOCK)
+	rm -rf $(BLOCK) build/block_twin

@@ -40,7 +40,7 @@ def test_flops_on_one_clock_in_a_pipeline():
 
 def test_combinational_cells_are_dont_touch_flops_are_not():
     b = gen.build()
-    text = gen.dont_touch(b)
+    text = gen.dont_touch(b).split("{")[1]
     for i in b.insts:
         assert (i.name in text) == (not i.cell.sequential), i.name
 

@@ -13,12 +13,17 @@ export ADDITIONAL_LEFS = $(sort $(wildcard $(KR_ROOT)/lib/lef/*.lef))
 export ADDITIONAL_LIBS = $(KR_ROOT)/lib/liberty/kr_hd__tt_027C_1v80.lib
 export ADDITIONAL_GDS  = $(foreach c,$(KR_CELLS),$(KR_ROOT)/build/gds/$(c).gds)
 
-# keep the combinational kr cells (remove_buffers); flip-flops stay touchable for CTS
-export PRE_FLOORPLAN_TCL = $(KR_CASE)/dont_touch.tcl
+# keep the combinational kr cells (remove_buffers); flip-flops stay touchable for CTS;
+# lifted while the PDN stage runs global_connect (it skips dont_touch instances)
+export KR_CASE
+export PRE_FLOORPLAN_TCL = $(KR_ROOT)/flow/block/keep_on.tcl
+export PRE_PDN_TCL       = $(KR_ROOT)/flow/block/keep_off.tcl
+export POST_PDN_TCL      = $(KR_ROOT)/flow/block/keep_on.tcl
 
-export CORE_UTILIZATION = 35
+# a fixed floorplan (the kit twin is half the area; the PDN's met4 straps need ~30 um)
+export DIE_AREA         = 0 0 46 46
+export CORE_AREA        = 4.6 5.44 41.4 40.8
 export PLACE_DENSITY    = 0.55
-export CORE_MARGIN      = 4
 export TNS_END_PERCENT  = 100
 export EQUIVALENCE_CHECK = 0
 export SKIP_LAST_GASP   = 1

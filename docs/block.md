@@ -1,9 +1,19 @@
 # The test block (issue 6)
 
 `make block` builds `kr_block`, a pipeline that uses every cell of `cells/LIBRARY`, through
-OpenROAD-flow-scripts (sky130hd) to `build/block/final.gds` and signs it off; `make blockpre`
-is the part that needs no routing, and is what `make test` runs today (`BLOCK_TEST` in the
-Makefile), because routing stops at pin access (below).
+OpenROAD-flow-scripts (sky130hd) to `build/block/final.gds` and signs it off. Routing stops
+today at pin access on the kr cells' inputs (below), so `make test` runs (`BLOCK_TEST` in the
+Makefile):
+
+- `make blockpre`: the kr block generated and compared with the committed case, ORFS synth
+  .. CTS, OpenSTA at both CI corners, simulation of the synthesised netlist, the XOR test;
+- `make blocktwin`: the same block with each kr cell replaced by the kit cell of the same
+  function (inv_1, buf_2, dfxtp_1) through the whole flow and every route-side check (STA
+  with SPEF at both corners, Magic and KLayout DRC, LVS, simulation of the routed netlist),
+  so that the flow and its scripts are proven and kept working. It says nothing about the
+  kr cells; its report is build/block_twin/report.md.
+
+When the pins are fixed, `BLOCK_TEST` becomes `block` (blocktwin can then go).
 
 ## The block (tests/cases/block, generated)
 
@@ -24,9 +34,14 @@ Nothing in the generator names a cell:
 - `kr_block_ref.v` is the same netlist written as behaviour from the annotated functions;
   `tb.v` drives random data into the netlist and the reference and compares every cycle
   after the pipeline has filled.
-- `dont_touch.tcl` (ORFS `PRE_FLOORPLAN_TCL`) keeps the combinational kr cells from
-  `remove_buffers`; flip-flops are not dont_touch (that stops CTS). The Liberty's unique
+- `dont_touch.tcl` lists the combinational kr cells; `flow/block/keep_on.tcl`
+  (`PRE_FLOORPLAN_TCL`, `POST_PDN_TCL`) makes them dont_touch so that `remove_buffers` and
+  the resizer keep them, and `keep_off.tcl` (`PRE_PDN_TCL`) lifts it while the PDN stage runs
+  `global_connect`, which skips dont_touch instances (ODB-0383: the kept cells would have
+  no supply). Flip-flops are never dont_touch (that stops CTS). The Liberty's unique
   `cell_footprint` keeps the resizer from swapping kr cells.
+- Floorplan: fixed die 46 x 46 um, core 4.6 5.44 41.4 40.8 (the PDN's met4 straps need
+  about 30 um of core; the kit twin would get a smaller die from a utilisation).
 
 ## Flow and checks (block.mk, keeperroute/block/signoff.py)
 
