@@ -13,6 +13,8 @@
 #
 #   sta_synth_{tt,ss}  OpenSTA on the synthesised netlist, ideal clock
 #   sim_synth          Icarus: synthesised netlist + Verilog models vs the reference
+#   drc_placed         Magic and KLayout DRC of the placed block (after CTS, kit fillers, no
+#                      routing): the cells at abutment in a real placement, errors located
 #   sta_route_{tt,ss}  OpenSTA on the routed netlist with OpenROAD's SPEF, propagated clock
 #   drc_magic          Magic drc(full) on the merged GDS, flattened
 #   drc_klayout        the kit's sky130A_mr.drc deck (FEOL, BEOL, off-grid)
@@ -30,7 +32,7 @@ BLOCK_SRC := $(wildcard keeperroute/block/*.py) cells/LIBRARY
 BLOCK_FILES := kr_block.v kr_block_ref.v tb.v kr_block.sdc dont_touch.tcl
 BLOCK_PRE_STEPS := sta_synth_tt sta_synth_ss sim_synth xor
 BLOCK_ROUTE_STEPS := sta_route_tt sta_route_ss drc_magic drc_klayout lvs sim
-BLOCK_STEPS := $(BLOCK_PRE_STEPS) $(BLOCK_ROUTE_STEPS)
+BLOCK_STEPS := $(BLOCK_PRE_STEPS) drc_placed $(BLOCK_ROUTE_STEPS)
 BLOCK_NPROC ?= $(shell n=$$(nproc); echo $$(( n < 3 ? n : 3 )))
 
 .PHONY: block blockpre blockgen blocktwin blockclean
@@ -65,7 +67,7 @@ $(BLOCK)/cts.ok: $(BLOCK)/gen.ok $(GDS) flow/block/config.mk $(wildcard flow/blo
 		$(wildcard lib/lef/*.lef) lib/liberty/kr_hd__tt_027C_1v80.lib
 	@mkdir -p $(BLOCK_LOG)
 	@rm -rf $(ORFS_WORK) && mkdir -p $(ORFS_WORK)
-	@echo "ORFS synth..cts: build/block/orfs (log $(BLOCK_LOG)/orfs_cts.log)"
+	@echo "ORFS synth..cts: $(BLOCK)/orfs (log $(BLOCK_LOG)/orfs_cts.log)"
 	@start=$$(date +%s); \
 	 if $(ORFS_RUN) cts > $(BLOCK_LOG)/orfs_cts.log 2>&1; then \
 	   echo "ORFS synth..cts: $$(( $$(date +%s) - start )) s" | tee $(BLOCK)/orfs_cts.time; \
@@ -83,6 +85,7 @@ $(BLOCK)/final.gds: $(BLOCK)/cts.ok
 
 # checks that need only synthesis (and the cells' GDS)
 $(BLOCK)/sta_synth_tt.json $(BLOCK)/sta_synth_ss.json $(BLOCK)/sim_synth.json: $(BLOCK)/cts.ok
+$(BLOCK)/drc_placed.json: $(BLOCK)/cts.ok $(GDS)
 $(BLOCK)/xor.json: $(GDS)
 # checks of the routed block
 $(BLOCK_ROUTE_STEPS:%=$(BLOCK)/%.json): $(BLOCK)/final.gds
@@ -93,6 +96,7 @@ $(BLOCK)/%.json: $(wildcard keeperroute/block/*.py)
 	   tail -1 $(BLOCK_LOG)/$*.log; \
 	 else tail -15 $(BLOCK_LOG)/$*.log; echo "FAIL block $* (log $(BLOCK_LOG)/$*.log)"; exit 1; fi
 
+# make -k: every step runs and says PASS or FAIL before the report
 $(BLOCK)/report.md: $(BLOCK_STEPS:%=$(BLOCK)/%.json)
 	@KR_BLOCK_DIR=$(BLOCK) KR_BLOCK_CASE=$(BLOCK_CASE) KR_BLOCK_TWIN=$(BLOCK_TWIN) \
 	  $(PY) -m keeperroute.block.signoff report > $@

@@ -2,8 +2,8 @@
 
 Structure (``LANES`` bit lanes, one clock ``clk``)::
 
-    din -> kit glue (xor) -> [gap 0: comb chain] -> FF stage 0 -> [gap 1] -> FF stage 1 ...
-        -> [gap S] -> kit glue (xor) -> dout
+    din -> kit glue (inv, xor) -> [gap 0: comb chain] -> FF stage 0 -> [gap 1] -> FF stage 1 ...
+        -> [gap S] -> kit glue (inv, xor) -> dout
 
 * every single-supply flip-flop cell of the library gives ``STAGES_PER_FF`` pipeline
   stages; stages of different types alternate, so each type drives each other type;
@@ -100,11 +100,12 @@ def build(cells: list[str] | None = None) -> Block:
         b.inputs.append("iso_in")
         iso_en = b.wire("iso_q")
         b.regs.append((iso_en, "iso_in"))
-    # input glue: lane 0 takes din[0], lane i>0 takes din[i] ^ din[i-1]
+    # input glue: a kit gate between every port and the (dont_touch) kr cells, so that ORFS
+    # can buffer the ports and fix hold there: lane 0 takes ~din[0], lane i>0 din[i] ^ din[i-1]
     lanes = []
     for l in range(LANES):
         n = b.wire(f"l{l}_in")
-        b.assigns.append((n, "din[0]" if l == 0 else f"din[{l}] ^ din[{l - 1}]"))
+        b.assigns.append((n, "~din[0]" if l == 0 else f"din[{l}] ^ din[{l - 1}]"))
         lanes.append(n)
     count: dict[str, int] = {}
 
@@ -142,7 +143,7 @@ def build(cells: list[str] | None = None) -> Block:
             lanes = new
     island_part(b, island)
     for l in range(LANES):
-        b.assigns.append((f"dout[{l}]", lanes[0] if l == 0 else f"{lanes[l]} ^ {lanes[l - 1]}"))
+        b.assigns.append((f"dout[{l}]", f"~{lanes[0]}" if l == 0 else f"{lanes[l]} ^ {lanes[l - 1]}"))
     return b
 
 

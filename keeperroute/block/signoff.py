@@ -162,6 +162,117 @@ def drc_klayout() -> int:
                                 "seconds": round(r.seconds, 1)}, r.count == 0)
 
 
+# --------------------------------------------------------------------------- placed DRC
+def placed_gds() -> Path:
+    """GDS of the placed block (after CTS, with the kit fillers, no signal routing and no
+    PDN straps): every cell at its placement, from the kit GDS and build/gds. It checks
+    what the cells do at abutment in a real placement (rails, wells, implants, taps)
+    without waiting for routing."""
+    wd = B / "placed"
+    wd.mkdir(parents=True, exist_ok=True)
+    deff = wd / "placed.def"
+    tcl = wd / "placed.tcl"
+    tcl.write_text("\n".join([
+        f"read_db {RES / '4_cts.odb'}",
+        "filler_placement {sky130_fd_sc_hd__fill_8 sky130_fd_sc_hd__fill_4 "
+        "sky130_fd_sc_hd__fill_2 sky130_fd_sc_hd__fill_1}",
+        "check_placement",
+        f"write_def {deff}", "puts KR_DONE", "exit", ""]))
+    r = run_tool(["openroad", "-no_init", "-exit", str(tcl)], wd, wd / "placed.log")
+    if "KR_DONE" not in r.stdout or not deff.is_file():
+        raise SystemExit(f"openroad filler/def failed; see {wd / 'placed.log'}")
+    text = deff.read_text()
+    dbu = float(re.search(r"UNITS DISTANCE MICRONS (\d+)", text).group(1))
+    comps = re.findall(r"^\s*-\s+(\S+)\s+(\S+).*?\+\s+(?:PLACED|FIXED)\s+\(\s*(-?\d+)\s+"
+                       r"(-?\d+)\s*\)\s+(\S+)", text, re.MULTILINE)
+    kit = gdstk.read_gds(str(kit_gds()))
+    src = {c.name: c for c in kit.cells}
+    for name in library_cells():
+        for c in gdstk.read_gds(str(ROOT / "build" / "gds" / f"{name}.gds")).cells:
+            src[c.name] = c
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    top = gdstk.Cell(TOP + "_placed")
+    used: dict[str, gdstk.Cell] = {}
+    for inst, master, x, y, orient in comps:
+        cell = src[master]
+        for c in [cell, *cell.dependencies(True)]:
+            used.setdefault(c.name, c)
+        (bx0, by0), (bx1, by1) = cell_boundary(cell)
+        w, h = bx1 - bx0, by1 - by0
+        x, y = float(x) / dbu, float(y) / dbu
+        if orient == "N":
+            ref = gdstk.Reference(cell, (x - bx0, y - by0))
+        elif orient == "FS":
+            ref = gdstk.Reference(cell, (x - bx0, y + h + by0), x_reflection=True)
+        elif orient == "FN":
+            ref = gdstk.Reference(cell, (x + w + bx0, y - by0), rotation=3.141592653589793,
+                                  x_reflection=True)
+        elif orient == "S":
+            ref = gdstk.Reference(cell, (x + w + bx0, y + h + by0), rotation=3.141592653589793)
+        else:
+            raise SystemExit(f"{inst}: orientation {orient} not handled")
+        top.add(ref)
+    for c in used.values():
+        lib.add(c)
+    lib.add(top)
+    out = wd / "placed.gds"
+    lib.write_gds(str(out))
+    (wd / "placed.json").write_text(json.dumps(
+        [{"inst": i, "master": m, "x": float(x) / dbu, "y": float(y) / dbu, "orient": o}
+         for i, m, x, y, o in comps]))
+    return out
+
+
+def _where(x: float, y: float) -> list[str]:
+    """Instances of the placed block whose box holds (x, y) (um), kr cells first."""
+    comps = json.loads((B / "placed" / "placed.json").read_text())
+    out = []
+    for c in comps:
+        if c["x"] - 0.01 <= x and c["y"] - 0.01 <= y and y <= c["y"] + 2.73:
+            out.append(c)
+    out = [c for c in out if x <= c["x"] + _width(c["master"]) + 0.01]
+    out.sort(key=lambda c: not c["master"].startswith("kr_hd__"))
+    return [f"{c['inst']} ({c['master']} {c['orient']} at {c['x']:.2f},{c['y']:.2f})"
+            for c in out]
+
+
+_WIDTHS: dict[str, float] = {}
+
+
+def _width(master: str) -> float:
+    if master not in _WIDTHS:
+        gds = (ROOT / "build" / "gds" / f"{master}.gds") if master.startswith("kr_hd__") \
+            else kit_gds()
+        (a, _), (b, _) = cell_boundary(load_cell(gds, master))
+        _WIDTHS[master] = b - a
+    return _WIDTHS[master]
+
+
+def drc_placed() -> int:
+    """Magic and KLayout DRC of the placed block; KLayout's items are located on instances."""
+    gds = placed_gds()
+    top = TOP + "_placed"
+    m = magic_drc(gds, top, B / "placed")
+    k = klayout_drc(gds, top, B / "placed", threads=NPROC)
+    where = []
+    import xml.etree.ElementTree as ET
+    root = ET.parse(B / "placed" / f"{top}.klayout_drc.lyrdb").getroot()
+    for item in root.iter("item"):
+        cat = (item.findtext("category") or "").strip("'")
+        v = item.findtext("values/value") or ""
+        nums = [float(t) for t in re.findall(r"-?\d+\.?\d*", v)]
+        if len(nums) >= 2:
+            cells: list[str] = []
+            for x, y in zip(nums[0::2], nums[1::2]):
+                cells += [c for c in _where(x, y) if c not in cells]
+            where.append({"rule": cat, "at": nums[:2], "shape": v, "cells": cells[:4]})
+    return _out("drc_placed", {"magic_count": m.count, "magic_rules": m.items[:30],
+                               "klayout_count": k.count, "klayout_rules": k.items[:30],
+                               "klayout_where": where[:40],
+                               "seconds": round(m.seconds + k.seconds, 1)},
+                m.count == 0 and k.count == 0)
+
+
 # --------------------------------------------------------------------------- LVS
 def lvs() -> int:
     wd = B / "lvs"
@@ -321,8 +432,11 @@ def block_stats() -> dict:
     wd = B / "stats"
     wd.mkdir(parents=True, exist_ok=True)
     tcl = wd / "stats.tcl"
+    odb = RES / "6_final.odb"
+    if not odb.is_file():
+        odb = RES / "4_cts.odb"
     tcl.write_text("\n".join([
-        f"read_db {RES / '6_final.odb'}",
+        f"read_db {odb}",
         "set b [ord::get_db_block]",
         "set d [$b getDieArea]; set c [$b getCoreArea]; set u [$b getDbUnitsPerMicron]",
         "puts \"KR_DIE [expr {[$d dx]/double($u)}] [expr {[$d dy]/double($u)}]\"",
@@ -344,7 +458,12 @@ def block_stats() -> dict:
     return {"die": die, "core": core, "counts": dict(n), "std_cells": sum(std.values()),
             "kr_cells": {m: k for m, k in n.items() if m.startswith("kr_hd__")},
             "taps": sum(k for m, k in n.items() if "tapvpwrvgnd" in m),
-            "std_area_um2": std_area, "util": std_area / (core[0] * core[1])}
+            "std_area_um2": std_area, "util": std_area / (core[0] * core[1]),
+            "stage": "routed" if odb.name.startswith("6_") else "placed after CTS, not routed"}
+
+
+def _status(j: dict) -> str:
+    return "not run (an earlier step failed)" if not j else ("PASS" if j.get("ok") else "FAIL")
 
 
 def report() -> int:
@@ -355,12 +474,12 @@ def report() -> int:
     title = ("kit twin of kr_block (kit cells in place of the kr cells; flow check only)"
              if TWIN else "kr_block: the test block (issue 6)")
     steps = [_j(st).get("seconds") or 0 for st in
-             ("sta_synth_tt", "sta_synth_ss", "sim_synth", "xor", "sta_route_tt",
+             ("sta_synth_tt", "sta_synth_ss", "sim_synth", "xor", "drc_placed", "sta_route_tt",
               "sta_route_ss", "drc_magic", "drc_klayout", "lvs", "sim")]
     L = [f"# {title}", "",
          "Generated by `make block` (python -m keeperroute.block.signoff report).", "",
          f"- die {s['die'][0]:.2f} x {s['die'][1]:.2f} um, core {s['core'][0]:.2f} x "
-         f"{s['core'][1]:.2f} um; {s['std_cells']} cells placed ({s['taps']} kit taps not "
+         f"{s['core'][1]:.2f} um ({s['stage']}); {s['std_cells']} cells placed ({s['taps']} kit taps not "
          f"counted), utilisation {100 * s['util']:.1f} % of the core",
          "- kr_hd cells: " + ", ".join(f"{k} x{v}" for k, v in sorted(s["kr_cells"].items())),
          "- kit cells: " + ", ".join(f"{k.removeprefix('sky130_fd_sc_hd__')} x{v}"
@@ -370,19 +489,31 @@ def report() -> int:
          "", "| check | result | s |", "|---|---|---|"]
     for st in ("sta_synth_tt", "sta_synth_ss", "sta_route_tt", "sta_route_ss"):
         j = _j(st)
+        if not j:
+            L.append(f"| {st} | {_status(j)} | |")
+            continue
         L.append(f"| {st} | {'PASS' if j.get('ok') else 'FAIL'}: setup WNS "
                  f"{j.get('setup_wns_ns')} ns, hold WNS {j.get('hold_wns_ns')} ns, "
                  f"{j.get('kr_flops_checked')} flip-flops checked | {j.get('seconds')} |")
     for st in ("drc_magic", "drc_klayout"):
         j = _j(st)
+        if not j:
+            L.append(f"| {st} | {_status(j)} | |")
+            continue
         L.append(f"| {st} | {'PASS' if j.get('ok') else 'FAIL'}: {j.get('count')} errors "
                  f"{j.get('rules') or ''} | {j.get('seconds')} |")
+    j = _j("drc_placed")
+    L.append(f"| drc_placed | {'PASS' if j.get('ok') else 'FAIL'}: Magic {j.get('magic_count')}, "
+             f"KLayout {j.get('klayout_count')} {j.get('klayout_rules') or ''} "
+             f"{j.get('klayout_where') or ''} | {j.get('seconds')} |")
     j = _j("lvs")
-    L.append(f"| lvs | {'PASS' if j.get('ok') else 'FAIL'}: {j.get('final')} "
-             f"{j.get('counts')} {j.get('reasons') or ''} | {j.get('seconds')} |")
-    j = _j("sim")
-    L.append(f"| sim | {'PASS' if j.get('ok') else 'FAIL'}: {j.get('cycles_checked')} cycles, "
-             f"{j.get('mismatches')} mismatches | {j.get('seconds')} |")
+    L.append(f"| lvs | {_status(j)}: {j.get('final')} {j.get('counts')} "
+             f"{j.get('reasons') or ''} | {j.get('seconds')} |" if j else f"| lvs | {_status(j)} | |")
+    for st in ("sim_synth", "sim"):
+        j = _j(st)
+        L.append(f"| {st} | {_status(j)}: {j.get('netlist')}, {j.get('cycles_checked')} cycles, "
+                 f"{j.get('mismatches')} mismatches | {j.get('seconds')} |" if j
+                 else f"| {st} | {_status(j)} | |")
     j = _j("xor")
     for r in j.get("cells", []):
         L.append(f"| xor {r['cell']} | {'equal!' if r['equal'] else 'no equal'} among "
@@ -402,7 +533,7 @@ def main(argv: list[str]) -> int:
     if m:
         return sta(*m.groups())
     fn = {"drc_magic": drc_magic, "drc_klayout": drc_klayout, "lvs": lvs, "sim": sim,
-          "xor": xor, "report": report, "sim_synth": lambda: sim("synth")}[step]
+          "xor": xor, "report": report, "drc_placed": drc_placed, "sim_synth": lambda: sim("synth")}[step]
     return fn()
 
 

@@ -26,7 +26,7 @@ Nothing in the generator names a cell:
 - every single-supply combinational cell is placed round-robin in the gaps between stages,
   on both lanes (inv_1 x6, buf_2 x4 today); an extra data input takes the other lane, an
   isolation enable (annotation `isolation = {enable = ...}`) a kit register;
-- kit glue: an XOR mixes the lanes at the input and at the output (Yosys maps them);
+- kit glue: an inverter (lane 0) and an XOR (mixing the lanes) at the input and at the output (Yosys maps them), so that no port drives or is driven by a dont_touch kr cell directly (ORFS could not buffer that port and hold repair failed: RSZ-3009);
 - two-supply cells (VDDL) belong to a VDDL island that the block does not have yet:
   `island_part` in `keeperroute/block/gen.py` refuses them (a test checks this) rather than
   leaving them out silently. The island needs a VDDL PDN in `flow/block/` on the layer of
