@@ -34,7 +34,7 @@ REPORTS = B / "orfs" / "reports" / "sky130hd" / TOP / "base"
 GDS = B / "final.gds"
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 CASE = ROOT / os.environ.get("KR_BLOCK_CASE", "tests/cases/block")
-NPROC = min(3, os.cpu_count() or 1)
+NPROC = min(3, len(os.sched_getaffinity(0)) or 1)
 
 # CI corners: the kit has no 125 C Liberty (it stops at ss 100C), so the slow corner pairs
 # the kit's ss_100C_1v60 with kr_hd's ss_125C_1v60 (same voltage).
@@ -332,30 +332,43 @@ def lvs() -> int:
 
 
 # --------------------------------------------------------------------------- simulation
+def _run_sim(net: Path, ref: Path, wd: Path, tag: str) -> tuple[int, int, int, list[str], float]:
+    kitv = pdk_dir() / "libs.ref/sky130_fd_sc_hd/verilog"
+    vvp = wd / f"{tag}.vvp"
+    args = ["iverilog", "-g2012", "-gspecify", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-o", str(vvp),
+            "-s", "tb", str(kitv / "primitives.v"), str(kitv / "sky130_fd_sc_hd.v"),
+            str(ROOT / "lib/verilog/kr_hd.v"), str(net), str(ref), str(CASE / "tb.v")]
+    c = run_tool(args, wd, wd / f"{tag}.iverilog.log")
+    if c.returncode != 0:
+        raise SystemExit(f"iverilog failed; see {wd / (tag + '.iverilog.log')}")
+    r = run_tool(["vvp", "-n", str(vvp)], wd, wd / f"{tag}.vvp.log")
+    m = re.search(r"BLOCK_SIM checked=(\d+) mismatches=(\d+) ones=(\d+)", r.stdout)
+    if not m:
+        raise SystemExit(f"simulation printed no result; see {wd / (tag + '.vvp.log')}")
+    checked, bad, ones = map(int, m.groups())
+    mism = [ln for ln in r.stdout.splitlines() if ln.startswith("MISMATCH")][:10]
+    return checked, bad, ones, mism, c.seconds + r.seconds
+
+
 def sim(stage: str = "route") -> int:
+    """Gate-level simulation of the netlist against the behavioural reference; the same
+    bench against a damaged reference (lane 0's input inverter dropped) must mismatch."""
     step = "sim" if stage == "route" else f"sim_{stage}"
     net = RES / ("6_final.v" if stage == "route" else "1_2_yosys.v")
     wd = B / step
     wd.mkdir(parents=True, exist_ok=True)
-    kitv = pdk_dir() / "libs.ref/sky130_fd_sc_hd/verilog"
-    vvp = wd / "sim.vvp"
-    args = ["iverilog", "-g2012", "-gspecify", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-o", str(vvp),
-            "-s", "tb", str(kitv / "primitives.v"), str(kitv / "sky130_fd_sc_hd.v"),
-            str(ROOT / "lib/verilog/kr_hd.v"), str(net),
-            str(CASE / f"{TOP}_ref.v"), str(CASE / "tb.v")]
-    c = run_tool(args, wd, wd / "iverilog.log")
-    if c.returncode != 0:
-        raise SystemExit(f"iverilog failed; see {wd / 'iverilog.log'}")
-    r = run_tool(["vvp", "-n", str(vvp)], wd, wd / "vvp.log")
-    m = re.search(r"BLOCK_SIM checked=(\d+) mismatches=(\d+) ones=(\d+)", r.stdout)
-    if not m:
-        raise SystemExit(f"simulation printed no result; see {wd / 'vvp.log'}")
-    checked, bad, ones = map(int, m.groups())
-    mism = [ln for ln in r.stdout.splitlines() if ln.startswith("MISMATCH")][:10]
-    ok = checked > 20 and bad == 0 and 0 < ones < checked
-    return _out(step, {"netlist": net.name, "cycles_checked": checked, "mismatches": bad, "ones_on_dout0": ones,
-                        "first_mismatches": mism,
-                        "seconds": round(c.seconds + r.seconds, 1)}, ok)
+    ref = CASE / f"{TOP}_ref.v"
+    checked, bad, ones, mism, t = _run_sim(net, ref, wd, "sim")
+    text = ref.read_text()
+    damaged = wd / f"{TOP}_ref_damaged.v"
+    if "~din[0]" not in text:
+        raise SystemExit(f"{ref}: no ~din[0] to damage")
+    damaged.write_text(text.replace("~din[0]", "din[0]", 1))
+    _, dbad, _, _, t2 = _run_sim(net, damaged, wd, "damaged")
+    ok = checked > 20 and bad == 0 and 0 < ones < checked and dbad > 0
+    return _out(step, {"netlist": net.name, "cycles_checked": checked, "mismatches": bad,
+                       "ones_on_dout0": ones, "damaged_reference_mismatches": dbad,
+                       "first_mismatches": mism, "seconds": round(t + t2, 1)}, ok)
 
 
 # --------------------------------------------------------------------------- XOR
@@ -520,7 +533,7 @@ def report() -> int:
                  f"{r['kit_cells_compared']} kit cells of {r['width_um']} um; closest "
                  f"{r['closest']}, XOR/union {r['xor_over_union']} | |")
     L += ["", f"Run time: ORFS synth..CTS {secs('orfs_cts.time')} s, route..finish "
-          f"{secs('orfs.time')} s (NUM_CORES {NPROC}, {os.cpu_count()} CPUs), checks "
+          f"{secs('orfs.time')} s (NUM_CORES {NPROC}, {len(os.sched_getaffinity(0))} CPUs), checks "
           f"{sum(steps):.0f} s. Slow corner = kit ss_100C_1v60 with kr_hd ss_125C_1v60 (the "
           "kit has no 125 C Liberty).", ""]
     print("\n".join(L))

@@ -2,7 +2,10 @@
 
 ```
 make          # set-up (venv in .venv) and build the library: GDS, LEF, Liberty, Verilog, datasheets, report
-make test     # set-up and every check CI runs (build, unit tests, characterisation checks, DRC, LVS per cell)
+make test     # set-up and every check CI runs (build, unit tests, characterisation checks, DRC, LVS per cell,
+              # the test block's pre-route checks and its kit twin through the whole flow)
+make block    # the test block kr_block (every cell, ORFS sky130hd) to build/block/final.gds and its
+              # sign-off; docs/block.md (today it stops at pin access on the kr input pins)
 ```
 
 keeperroute is a Python layout synthesiser (on gdstk) for SKY130 standard cells on 2.72 um
@@ -44,6 +47,9 @@ Every package the request names is served here; none was replaced.
   stayed congested); `KR_TRACE=1` prints every attempt.
   `tech.py` is the only file with design-rule numbers, each tagged with the kit's rule name.
   `signoff/` drives Magic, KLayout and netgen.
+  `block/` generates the test block from `cells/LIBRARY` (`gen.py`), signs it off after ORFS
+  (`signoff.py`) and screens pin access in the LEF (`pinaccess.py`); `block.mk` and
+  `flow/block/` hold the flow (docs/block.md).
 - Generated, git-ignored: `build/` (GDS in `build/gds/<cell>.gds`, LEF in `build/lef`,
   sign-off logs in `build/check`, failure dumps in `build/dumps`).
 - Committed views: `lib/lef/<cell>.lef` (copied by `make library`; `make test` fails if the

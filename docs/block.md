@@ -52,6 +52,7 @@ Nothing in the generator names a cell:
 | sim_synth | Icarus, synthesised netlist + kit models (FUNCTIONAL) + lib/verilog/kr_hd.v (`-gspecify`) against the reference |
 | xor | diff/poly/li1/met1 of each kr cell XOR every kit cell of the same width, as placed and mirrored; fails on an equal (zero XOR) |
 | final.gds | ORFS route .. finish |
+| drc_placed | Magic and the kit KLayout deck on the placed block (4_cts.odb + kit fillers, written to GDS from the DEF placements): the cells at abutment in a real placement, before routing; KLayout items are located on the instances they touch |
 | sta_route_{tt,ss} | OpenSTA on 6_final.v with OpenROAD's 6_final.spef, propagated clock |
 | drc_magic | Magic drc(full), flattened, count = 0 |
 | drc_klayout | the kit deck, FEOL+BEOL+off-grid, after copying ORFS pin shapes (xx/16) onto drawing (xx/20) |
@@ -83,3 +84,49 @@ Allowing li1 as the bottom routing layer does not help: DRT still reports the sa
 The fix belongs to the generator (pin pads with an mcon landing clear of other-net met1,
 same-net met1 declared in the PIN instead of OBS); `make block` then runs to the end, and
 `BLOCK_TEST` becomes `block`.
+
+## Status: hvtp.1 at a row boundary (cell defect, found by drc_placed)
+
+The placed block (no routing needed) has one KLayout error, which Magic does not report:
+`hvtp.1` (hvtp width < 0.38 um), edge pair (7.27, 13.231-13.6) | (7.36, 13.6-13.969), where
+u_ipdco2_0 (kr_hd__ipdco_2, N, at 5.06 10.88) meets the kit `sky130_fd_sc_hd__inv_1` `_0_`
+(FS, at 5.98 13.60) of the mirrored row above. The kit's hd cells cover their whole width
+with hvtp from y = 1.25 um up to the top edge; the kr flip-flops put 0.51 um hvtp islands
+over the keepers that also reach the top edge:
+
+| cell | hvtp boxes touching the top edge (um, cell frame) |
+|---|---|
+| kr_hd__ipdco_2 | 2.21 1.885 2.72 2.72 and 6.995 1.885 7.505 2.72 |
+| kr_hd__ipdcopcs_4 | 1.25 1.885 2.61 2.72 and 10.065 1.885 10.575 2.72 |
+
+Across the row boundary such an island merges with the hvtp of any kit hvt cell above
+(or below, mirrored) and leaves a notch narrower than 0.38 um wherever a kit cell edge ends
+within 0.38 um of the island's side (here the island's left edge at x = 7.27 and the kit
+inv_1's right edge at x = 7.36). The per-cell checks (alone, between taps, 3x3 array of the
+cell, beside inv_1 and dfxtp_1 in one row) never put a kit hvt cell in the row above. The fix
+belongs to the generator: stop the keeper hvtp 0.38 um below the row edge (hvtp.2 to the
+neighbour's hvtp) or run it over the whole cell width at the top, like the kit cells.
+Neither this nor the pin access is waived: `make block` fails on both.
+
+## Results (measured 2026-12-16 on this machine, 8 CPUs, NUM_CORES 3)
+
+kr_block (`make -k block`): die 46 x 46 um, core 36.80 x 35.36 um, 29 cells (18 kr: inv_1
+x6, buf_2 x4, ipdco_2 x4, ipdcopcs_4 x4; 11 kit: xor2_1 x2, inv_1 x2, clkbuf_4 x3,
+clkdlybuf4s50_1 x4) + 15 taps, 33.5 % of the core after CTS. Pre-route STA (ideal clock,
+4 ns clock): tt setup WNS +2.806 ns, hold WNS +0.046 ns; ss setup +2.350 ns, hold +0.052 ns;
+no unconstrained endpoint, no kr warning, all 8 kr flip-flops with setup and hold checks.
+Synthesised netlist simulation: 58 cycles, 0 mismatches. XOR: no kr cell equals a kit cell
+(closest: inv_1 -> sky130_fd_sc_hd__inv_1, XOR/union 0.257; buf_2 -> buf_2, 0.256;
+ipdco_2 -> sedfxtp_1 mirrored, 0.550; ipdcopcs_4 -> sedfxtp_4, 0.567). drc_placed: Magic 0,
+KLayout 1 (hvtp.1 above). Routing: DRT-0073 (pin access above); routed STA, merged-GDS DRC,
+LVS and routed simulation are not reached.
+
+Kit twin (`make blocktwin`): routed, 22.3 % of the core; post-route STA with SPEF: tt setup
++2.086 ns, hold +0.253 ns; ss setup +1.017 ns, hold +0.596 ns; Magic DRC 0, KLayout DRC 0,
+drc_placed 0/0, LVS "Circuits match uniquely" (29 = 29 instances, 34 = 34 nets), routed
+simulation 58 cycles, 0 mismatches. A net of the power-aware netlist moved by hand (u_inv1_0
+A to another net) makes netgen fail pin matching, which the step reports.
+
+`make blockpre blocktwin` (what make test adds): 2 min 51 s with 8 CPUs, 2 min 35 s with
+two (`taskset -c 0,1`, NUM_CORES 2): ORFS is mostly single-threaded here. The sim steps
+also run the bench against a damaged reference (lane 0 inverted), which must mismatch.
