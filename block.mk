@@ -28,7 +28,8 @@ BLOCK_TWIN ?=
 BLOCK_GEN := $(BLOCK)/gen
 ORFS_WORK := $(abspath $(BLOCK)/orfs)
 ORFS_RES := $(ORFS_WORK)/results/sky130hd/kr_block/base
-BLOCK_SRC := $(wildcard keeperroute/block/*.py) cells/LIBRARY
+BLOCK_SRC := keeperroute/block/gen.py keeperroute/char/cellinfo.py cells/LIBRARY \
+	$(CELLS:%=cells/%.toml)
 BLOCK_FILES := kr_block.v kr_block_ref.v tb.v kr_block.sdc dont_touch.tcl
 BLOCK_PRE_STEPS := sta_synth_tt sta_synth_ss sim_synth xor
 BLOCK_ROUTE_STEPS := sta_route_tt sta_route_ss drc_magic drc_klayout lvs sim
@@ -66,7 +67,7 @@ ORFS_RUN = TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
 $(BLOCK)/cts.ok: $(BLOCK)/gen.ok $(GDS) flow/block/config.mk $(wildcard flow/block/*.tcl) \
 		$(wildcard lib/lef/*.lef) lib/liberty/kr_hd__tt_027C_1v80.lib
 	@mkdir -p $(BLOCK_LOG)
-	@rm -rf $(ORFS_WORK) && mkdir -p $(ORFS_WORK)
+	@rm -rf $(ORFS_WORK) $(BLOCK)/*.json && mkdir -p $(ORFS_WORK)
 	@echo "ORFS synth..cts: $(BLOCK)/orfs (log $(BLOCK_LOG)/orfs_cts.log)"
 	@start=$$(date +%s); \
 	 if $(ORFS_RUN) cts > $(BLOCK_LOG)/orfs_cts.log 2>&1; then \
@@ -92,17 +93,16 @@ $(BLOCK_ROUTE_STEPS:%=$(BLOCK)/%.json): $(BLOCK)/final.gds
 
 $(BLOCK)/%.json: $(wildcard keeperroute/block/*.py)
 	@mkdir -p $(BLOCK_LOG)
-	@if KR_BLOCK_DIR=$(BLOCK) KR_BLOCK_CASE=$(BLOCK_CASE) KR_BLOCK_TWIN=$(BLOCK_TWIN) $(PY) -m keeperroute.block.signoff $* > $(BLOCK_LOG)/$*.log 2>&1; then \
+	@if $(BLOCK_ENV) $(PY) -m keeperroute.block.signoff $* > $(BLOCK_LOG)/$*.log 2>&1; then \
 	   tail -1 $(BLOCK_LOG)/$*.log; \
 	 else tail -15 $(BLOCK_LOG)/$*.log; echo "FAIL block $* (log $(BLOCK_LOG)/$*.log)"; exit 1; fi
 
-# make -k: every step runs and says PASS or FAIL before the report
-$(BLOCK)/report.md: $(BLOCK_STEPS:%=$(BLOCK)/%.json)
-	@KR_BLOCK_DIR=$(BLOCK) KR_BLOCK_CASE=$(BLOCK_CASE) KR_BLOCK_TWIN=$(BLOCK_TWIN) \
-	  $(PY) -m keeperroute.block.signoff report > $@
-	@cat $@
-
-block: $(BLOCK)/report.md
+# every step runs (make -k) and says PASS or FAIL; the report is written whatever failed
+BLOCK_ENV = KR_BLOCK_DIR=$(BLOCK) KR_BLOCK_CASE=$(BLOCK_CASE) KR_BLOCK_TWIN=$(BLOCK_TWIN)
+block: $(VENV)/.stamp
+	@$(MAKE) --no-print-directory -k $(BLOCK_STEPS:%=$(BLOCK)/%.json); rc=$$?; \
+	 mkdir -p $(BLOCK); $(BLOCK_ENV) $(PY) -m keeperroute.block.signoff report > $(BLOCK)/report.md; \
+	 cat $(BLOCK)/report.md; exit $$rc
 
 # the part of the block that passes today (make test): generation, ORFS to CTS, pre-route
 # STA at both corners, simulation of the synthesised netlist, XOR against the kit
