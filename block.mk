@@ -20,7 +20,7 @@
 #   drc_klayout        the kit's sky130A_mr.drc deck (FEOL, BEOL, off-grid)
 #   lvs                Magic extraction + netgen vs write_verilog -include_pwr_gnd
 #   sim                Icarus: routed netlist + Verilog models vs the behavioural reference
-#   xor                KLayout-style XOR (gdstk) of each kr cell against same-width kit cells
+#   xor                XOR (gdstk and KLayout) of each kr cell against same-width kit cells
 BLOCK ?= build/block
 BLOCK_LOG := $(BLOCK)/log
 BLOCK_CASE ?= tests/cases/block
@@ -87,7 +87,7 @@ $(BLOCK)/final.gds: $(BLOCK)/cts.ok
 # checks that need only synthesis (and the cells' GDS)
 $(BLOCK)/sta_synth_tt.json $(BLOCK)/sta_synth_ss.json $(BLOCK)/sim_synth.json: $(BLOCK)/cts.ok
 $(BLOCK)/drc_placed.json: $(BLOCK)/cts.ok $(GDS)
-$(BLOCK)/xor.json: $(GDS)
+$(BLOCK)/xor.json: $(GDS) flow/block/xor_klayout.py
 # checks of the routed block
 $(BLOCK_ROUTE_STEPS:%=$(BLOCK)/%.json): $(BLOCK)/final.gds
 

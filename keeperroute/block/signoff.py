@@ -431,6 +431,25 @@ def xor() -> int:
                      "xor_um2": {k: round(v, 3) for k, v in best[2].items()} if best else None,
                      "equal": equal})
         print(rows[-1])
+    # the same XOR in KLayout's own engine; both must find no equal and agree on the closest
+    wd = B / "xor"
+    wd.mkdir(parents=True, exist_ok=True)
+    kj = wd / "klayout_xor.json"
+    kj.unlink(missing_ok=True)
+    gds = ",".join(str(ROOT / "build" / "gds" / f"{n}.gds") for n in library_cells())
+    r = run_tool(["klayout", "-b", "-r", str(ROOT / "flow/block/xor_klayout.py"),
+                  "-rd", f"kr={gds}", "-rd", f"kit={kit_gds()}", "-rd", f"out={kj}"],
+                 wd, wd / "klayout_xor.log")
+    if "KR_XOR_DONE" not in r.stdout or not kj.is_file():
+        raise SystemExit(f"KLayout XOR gave no result; see {wd / 'klayout_xor.log'}")
+    kl = {k["cell"]: k for k in json.loads(kj.read_text())}
+    for row in rows:
+        k = kl[row["cell"]]
+        row["klayout_closest"], row["klayout_xor_um2"] = k["closest"], k["xor_um2"]
+        row["klayout_equal"] = k["equal"]
+        ok &= not k["equal"] and k["compared"] == row["kit_cells_compared"]
+        if row["xor_um2"] is not None and k["closest"] == row["closest"]:
+            ok &= abs(sum(row["xor_um2"].values()) - k["xor_um2"]) < 0.01
     return _out("xor", {"cells": rows, "seconds": round(time.monotonic() - t0, 1)}, ok)
 
 
@@ -531,7 +550,9 @@ def report() -> int:
     for r in j.get("cells", []):
         L.append(f"| xor {r['cell']} | {'equal!' if r['equal'] else 'no equal'} among "
                  f"{r['kit_cells_compared']} kit cells of {r['width_um']} um; closest "
-                 f"{r['closest']}, XOR/union {r['xor_over_union']} | |")
+                 f"{r['closest']}, XOR/union {r['xor_over_union']} (gdstk); KLayout: "
+                 f"{'equal!' if r.get('klayout_equal') else 'no equal'}, closest "
+                 f"{r.get('klayout_closest')}, XOR {r.get('klayout_xor_um2')} um2 | |")
     L += ["", f"Run time: ORFS synth..CTS {secs('orfs_cts.time')} s, route..finish "
           f"{secs('orfs.time')} s (NUM_CORES {NPROC}, {len(os.sched_getaffinity(0))} CPUs), checks "
           f"{sum(steps):.0f} s. Slow corner = kit ss_100C_1v60 with kr_hd ss_125C_1v60 (the "

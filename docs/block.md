@@ -50,7 +50,7 @@ Nothing in the generator names a cell:
 | cts.ok | ORFS synth .. CTS (NUM_CORES = min(3, nproc)), log build/block/log/orfs_cts.log |
 | sta_synth_{tt,ss} | OpenSTA, synthesised netlist, ideal clock: setup and hold WNS >= 0, `check_setup -verbose` empty (no unconstrained endpoint, no missing clock), no warning naming a kr cell, every kr flip-flop D with a finite setup and hold slack |
 | sim_synth | Icarus, synthesised netlist + kit models (FUNCTIONAL) + lib/verilog/kr_hd.v (`-gspecify`) against the reference |
-| xor | diff/poly/li1/met1 of each kr cell XOR every kit cell of the same width, as placed and mirrored; fails on an equal (zero XOR) |
+| xor | diff/poly/li1/met1 of each kr cell XOR every kit cell of the same width, as placed and mirrored, twice: with gdstk booleans and in KLayout's own engine (flow/block/xor_klayout.py, `klayout -b`); fails on an equal (zero XOR) or if the two disagree |
 | final.gds | ORFS route .. finish |
 | drc_placed | Magic and the kit KLayout deck on the placed block (4_cts.odb + kit fillers, written to GDS from the DEF placements): the cells at abutment in a real placement, before routing; KLayout items are located on the instances they touch |
 | sta_route_{tt,ss} | OpenSTA on 6_final.v with OpenROAD's 6_final.spef, propagated clock |
