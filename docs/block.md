@@ -75,8 +75,13 @@ cut lies on the pad:
 |---|---|---|---|---|
 | inv_1/A | 0.525 1.080 0.855 1.250 | (0.61, 1.165) | 0.090 | net Y strap 0.815 0.565 0.985 1.840 |
 | buf_2/A | 0.305 1.080 0.635 1.250 | (0.39, 1.165) | 0.115 | net B (stage-1 output) 0.620 0.425 0.790 1.275 |
-| ipdco_2/D | 6.665 1.160 6.995 1.330 | (6.75, 1.245) | 0 (overlap) | met1 6.505 0.820 6.675 1.275 and 6.505 1.105 7.545 1.275 over the pin |
-| ipdcopcs_4/D | 0.445 1.160 0.775 1.330 | (0.53, 1.245) | 0 (overlap) | met1 0.315 0.565 0.485 1.615 and 0.315 1.105 1.115 1.275 over the pin |
+| ipdco_2/D | 6.665 1.160 6.995 1.330 | (6.75, 1.245) | 0 (overlap) | net XB: met1 6.505 0.820 6.675 1.275 and 6.505 1.105 7.545 1.275 over the pin |
+| ipdcopcs_4/D | 0.445 1.160 0.775 1.330 | (0.53, 1.245) | 0 (overlap) | net X (the dynamic node): met1 0.315 0.565 0.485 1.615 and 0.315 1.105 1.115 1.275 over the pin |
+
+(Nets from the generator's own rects, `synthesise(cell)`; the LEF has them only as OBS.) On
+both flip-flops another net's met1 lies straight over the D pad, on ipdcopcs_4 the dynamic
+node X, so a via dropped on the pin would short D to it: no LEF change can fix these; the
+layout must move the met1 or the pin.
 
 (The screen also lists the outputs buf_2/X, ipdco_2/Q, ipdcopcs_4/Q, where the blocking met1
 is probably the output's own strap, which a LEF OBS cannot say; DRT found access there.)
