@@ -121,7 +121,7 @@ clkdlybuf4s50_1 x4) + 15 taps, 33.5 % of the core after CTS. Pre-route STA (idea
 4 ns clock): tt setup WNS +2.806 ns, hold WNS +0.046 ns; ss setup +2.350 ns, hold +0.052 ns;
 no unconstrained endpoint, no kr warning, all 8 kr flip-flops with setup and hold checks.
 Synthesised netlist simulation: 58 cycles, 0 mismatches. XOR: no kr cell equals a kit cell
-(closest: inv_1 -> sky130_fd_sc_hd__inv_1, XOR/union 0.257; buf_2 -> buf_2, 0.256;
+(gdstk and KLayout agree; closest: inv_1 -> sky130_fd_sc_hd__inv_1, XOR/union 0.257, 1.275 um2; buf_2 -> buf_2, 0.256;
 ipdco_2 -> sedfxtp_1 mirrored, 0.550; ipdcopcs_4 -> sedfxtp_4, 0.567). drc_placed: Magic 0,
 KLayout 1 (hvtp.1 above). Routing: DRT-0073 (pin access above); routed STA, merged-GDS DRC,
 LVS and routed simulation are not reached.
