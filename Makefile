@@ -13,6 +13,10 @@ SRC := $(filter-out keeperroute/report.py keeperroute/cli.py keeperroute/dumpvie
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF_BUILT := $(CELLS:%=build/lef/%.lef)
 CHECKS := $(CELLS:%=build/check/%.ok)
+# the block's part of make test: blockpre (the kr block up to CTS) and blocktwin (every
+# route-side check on the kit twin) until every kr input pin has a router access point
+# (docs/block.md); then block
+BLOCK_TEST ?= blockpre blocktwin
 
 .PHONY: all library test unit signoff bench clean venv lefcheck build-cells
 all: library
@@ -58,7 +62,7 @@ build-cells: $(GDS) $(LEF_BUILT)
 
 # every stage timed, a table at the end (tools/stages.sh; also build/log/stages.md)
 test: $(VENV)/.stamp
-	@tools/stages.sh "$(MAKE)" $(NPROC) $(PY)
+	@BLOCK_TEST="$(BLOCK_TEST)" tools/stages.sh "$(MAKE)" $(NPROC) $(PY)
 
 bench: $(VENV)/.stamp
 	$(KR) bench --runs 5 $(CELLS)
@@ -67,3 +71,4 @@ clean:
 	rm -rf build
 
 include char.mk
+include block.mk

@@ -30,6 +30,7 @@ if [ "${built:-1}" = 1 ]; then
            -e test_twosupply -e test_char -e test_signoff)
   if [ -n "$rest" ]; then stage "other tests" $PY -m pytest -q $rest; fi
   stage "sign-off per cell (DRC, LVS, LEF)" $MAKE --no-print-directory -k -j"$NPROC" signoff
+  stage "block (${BLOCK_TEST:-block})" $MAKE --no-print-directory ${BLOCK_TEST:-block}
 fi
 {
   echo "| stage | seconds | result |"; echo "|---|---|---|"

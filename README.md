@@ -2,7 +2,10 @@
 
 ```
 make          # set-up (venv in .venv) and build the library: GDS, LEF, Liberty, Verilog, datasheets, report
-make test     # set-up and every check CI runs (build, unit tests, characterisation checks, DRC, LVS per cell)
+make test     # set-up and every check CI runs (build, unit tests, characterisation checks, DRC, LVS per cell,
+              # the test block's pre-route checks and its kit twin through the whole flow)
+make block    # the test block kr_block (every cell, ORFS sky130hd) to build/block/final.gds and its
+              # sign-off; docs/block.md (today it stops at pin access on the kr input pins)
 ```
 
 keeperroute is a Python layout synthesiser (on gdstk) for SKY130 standard cells on 2.72 um
@@ -47,6 +50,9 @@ Every package the request names is served here; none was replaced.
   (`lefcheck.py`) and writes the damaged copies that prove every check can fail
   (`damage.py`). `char/` is the characterisation (`docs/characterisation.md`): Magic RC
   extraction, ngspice NLDM and sequential tables, Liberty, Verilog and datasheet writers.
+  `block/` generates the test block from `cells/LIBRARY` (`gen.py`), signs it off after ORFS
+  (`signoff.py`) and screens pin access in the LEF (`pinaccess.py`); `block.mk` and
+  `flow/block/` hold the flow (docs/block.md).
 - Generated, git-ignored: `build/` (GDS in `build/gds/<cell>.gds`, LEF in `build/lef`,
   sign-off logs in `build/check`, failure dumps in `build/dumps`, characterisation in
   `build/char`, damaged copies and the damage x cell x caught-by table in `build/damage`).
