@@ -95,11 +95,16 @@ def build(cells: list[str] | None = None) -> Block:
         if comb:
             gaps[i % len(gaps)].append(comb[i % len(comb)])
     # isolation enables come from a kit register, loaded from an input
-    iso_en = None
-    if any(read_iso(c) for c in comb):
+    # (iso_q = 1: isolation off; an active-high enable gets its complement, from kit glue)
+    iso_en = iso_en_b = None
+    isos = [read_iso(c) for c in comb if read_iso(c)]
+    if isos:
         b.inputs.append("iso_in")
         iso_en = b.wire("iso_q")
         b.regs.append((iso_en, "iso_in"))
+        if any(i["active"] == "high" for i in isos):
+            iso_en_b = b.wire("iso_qb")
+            b.assigns.append((iso_en_b, f"~{iso_en}"))
     # input glue: a kit gate between every port and the (dont_touch) kr cells, so that ORFS
     # can buffer the ports and fix hold there: lane 0 takes ~din[0], lane i>0 din[i] ^ din[i-1]
     lanes = []
@@ -124,7 +129,7 @@ def build(cells: list[str] | None = None) -> Block:
                 for j, p in enumerate(others):
                     conn[p] = lanes[(l + j) % LANES]
                 if iso:
-                    conn[iso["enable"]] = iso_en
+                    conn[iso["enable"]] = iso_en if iso["active"] == "low" else iso_en_b
                 out = b.wire(f"l{l}_g{g}_{info.base}{info.drive}_{len(b.insts)}")
                 conn[info.outputs[0].pin] = out
                 for o in info.outputs[1:]:
@@ -250,6 +255,8 @@ def testbench(b: Block, cycles: int = 64) -> str:
             "                end",
             "            end",
             "            din = $random(seed);",
+            *([f"            iso_in = (i % 16) < 12;   // isolated 4 cycles in 16"]
+              if "iso_in" in extra else []),
             "        end",
             "        $display(\"BLOCK_SIM checked=%0d mismatches=%0d ones=%0d\", checked, bad, ones);",
             "        $finish;",

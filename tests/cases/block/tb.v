@@ -3,9 +3,10 @@
 module tb;
     reg clk = 0;
     reg [1:0] din = 0;
+    reg iso_in = 1;
     wire [1:0] dout, dref;
-    kr_block u_dut (.clk(clk), .din(din), .dout(dout));
-    kr_block_ref u_ref (.clk(clk), .din(din), .dout(dref));
+    kr_block u_dut (.clk(clk), .din(din), .iso_in(iso_in), .dout(dout));
+    kr_block_ref u_ref (.clk(clk), .din(din), .iso_in(iso_in), .dout(dref));
     always #5 clk = ~clk;
     integer i, bad = 0, checked = 0, ones = 0, seed = 7;
     initial begin
@@ -20,6 +21,7 @@ module tb;
                 end
             end
             din = $random(seed);
+            iso_in = (i % 16) < 12;   // isolated 4 cycles in 16
         end
         $display("BLOCK_SIM checked=%0d mismatches=%0d ones=%0d", checked, bad, ones);
         $finish;
