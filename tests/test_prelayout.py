@@ -49,7 +49,8 @@ def results(request):
     wanted = []
     for item in request.session.items:
         cs = getattr(item, "callspec", None)
-        if item.module is request.module and cs and (cs.params["cell"], cs.params["corner"]) not in wanted:
+        if item.module is request.module and cs and "corner" in cs.params \
+                and (cs.params["cell"], cs.params["corner"]) not in wanted:
             wanted.append((cs.params["cell"], cs.params["corner"]))
     todo = [w for w in wanted if w not in _RESULTS]
     with ThreadPoolExecutor(max_workers=pl.MAX_JOBS) as ex:
