@@ -95,10 +95,13 @@ _sessions: dict[tuple[str, str], spice.Session] = {}
 
 
 def session(cell: str, corner_name: str, netlist: Path) -> tuple[spice.Session, object]:
-    """A session of ``cell`` at ``corner_name`` kept for the checks (close_sessions)."""
-    key = (cell, corner_name)
+    """A session of ``cell`` at ``corner_name`` on ``netlist`` kept for the checks
+    (close_sessions); keyed by the netlist's content too, so that a damaged copy never
+    reuses the session of the good netlist."""
+    import hashlib
+    key = (cell, corner_name, hashlib.sha256(Path(netlist).read_bytes()).hexdigest())
     job = make_job(cell, corner_name, netlist, ROOT / "build" / "char" / "verify" / cell
-                   / corner_name)
+                   / corner_name / key[2][:12])
     if key not in _sessions:
         _sessions[key] = spice.Session(job.ctx, "session")
     return _sessions[key], job
