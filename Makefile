@@ -34,6 +34,7 @@ build/gds/%.gds build/lef/%.lef: cells/%.spice cells/%.toml $(SRC) $(VENV)/.stam
 library: $(GDS) $(LEF_BUILT)
 	@mkdir -p lib/lef
 	@cp $(LEF_BUILT) lib/lef/
+	@$(MAKE) --no-print-directory proof
 	@$(PY) -m keeperroute.report > lib/report.md
 	@$(MAKE) --no-print-directory char
 	@echo "library: $(words $(CELLS)) cells -> build/gds, lib/lef, lib/report.md, lib/liberty, lib/verilog, lib/datasheets"

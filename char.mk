@@ -8,25 +8,40 @@
 #                  lib/datasheets/<cell>.md and build/datasheets/<cell>.png.
 #   make corners   Liberty files of the other corners (ff_n40C_1v95, tt_n40C_1v80,
 #                  tt_125C_1v80, ss_n40C_1v60, ff_125C_1v95).
+#   make proof     the proof against the kit at the CI corners (keeperroute/char/proof.py):
+#                  our cells and the kit's nearest cells, both Magic-RC-extracted, same
+#                  benches; build/char/proof/<corner>.json, read by keeperroute.report
+#                  into lib/report.md (make library).  make corners adds the other
+#                  corners in lib/report_corners.md.
 #   make charcheck the char tests (tests/test_char.py): extracted netlist vs Verilog in
 #                  Icarus, one fresh arc per cell, committed views == regenerated, OpenSTA.
 # Logs: build/log/char.log, build/log/corners.log.
 
 CHAR_LOG := build/log
+# ngspice processes at once (the machine may be shared: make CHAR_JOBS=3)
+CHAR_JOBS ?= $(NPROC)
 
-.PHONY: char corners charcheck
+.PHONY: char corners charcheck proof
 
 char: $(VENV)/.stamp $(GDS)
 	@mkdir -p $(CHAR_LOG)
-	@if $(PY) -m keeperroute.char $(CELLS) > $(CHAR_LOG)/char.log 2>&1; then \
+	@if $(PY) -m keeperroute.char $(CELLS) -j $(CHAR_JOBS) > $(CHAR_LOG)/char.log 2>&1; then \
 	   grep -E '^(wrote|char:)' $(CHAR_LOG)/char.log; \
 	 else tail -40 $(CHAR_LOG)/char.log; echo "char FAILED (log: $(CHAR_LOG)/char.log)"; exit 1; fi
 
 corners: $(VENV)/.stamp $(GDS)
 	@mkdir -p $(CHAR_LOG)
-	@if $(PY) -m keeperroute.char $(CELLS) --extra-corners > $(CHAR_LOG)/corners.log 2>&1; then \
-	   grep -E '^(wrote|char:)' $(CHAR_LOG)/corners.log; \
+	@$(PY) -m keeperroute.char.proof --extra-corners -j $(CHAR_JOBS) > $(CHAR_LOG)/proof_corners.log 2>&1; \
+	 rc=$$?; grep -E '^(wrote|proof:)' $(CHAR_LOG)/proof_corners.log; \
+	 if $(PY) -m keeperroute.char $(CELLS) --extra-corners -j $(CHAR_JOBS) > $(CHAR_LOG)/corners.log 2>&1; then \
+	   grep -E '^(wrote|char:)' $(CHAR_LOG)/corners.log; test $$rc = 0; \
 	 else tail -40 $(CHAR_LOG)/corners.log; echo "corners FAILED (log: $(CHAR_LOG)/corners.log)"; exit 1; fi
+
+proof: $(VENV)/.stamp $(GDS)
+	@mkdir -p $(CHAR_LOG)
+	@if $(PY) -m keeperroute.char.proof -j $(CHAR_JOBS) > $(CHAR_LOG)/proof.log 2>&1; then \
+	   grep -E '^(wrote|proof:)' $(CHAR_LOG)/proof.log; \
+	 else tail -40 $(CHAR_LOG)/proof.log; echo "proof FAILED (log: $(CHAR_LOG)/proof.log)"; exit 1; fi
 
 charcheck: $(VENV)/.stamp $(GDS)
 	$(PY) -m pytest -q tests/test_char.py

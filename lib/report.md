@@ -38,3 +38,111 @@ Hand-written and simulated before layout (tests/test_prelayout.py, tests/test_tw
 - kr_hd__lscm_1
 - kr_hd__lsxc_1
 - kr_hd__lsxc_2
+
+## Proof against the kit
+
+Both sides Magic-RC-extracted from GDS (the kit cell from the kit's GDS into build/), simulated by the same benches (keeperroute/char/proof.py): 50 ps (10-90 %) input ramps, a load of four kit inv_1 inputs, a 100 MHz clock, energy = charge drawn from VPWR per cycle x VDD.  Percentages: ours against the kit (negative = ours smaller); setup and hold may be negative (a pulsed flip-flop samples after the edge).
+
+### tt_027C_1v80
+
+**kr_hd__ipdco_2** vs **sky130_fd_sc_hd__dfxtp_1**
+
+| figure | ours | kit | ours vs kit |
+|---|---|---|---|
+| min D-to-Q (worst of D rise/fall), ps | 330 | 505 | -35% (better) |
+| clock-to-Q (worst of Q rise/fall), ps | 339 | 370 | -8% (better) |
+| setup (worst of D rise/fall), ps | -36 | 119 | -155 ps |
+| hold (worst of D rise/fall), ps | 133 | -34 | +167 ps |
+| clock energy / cycle, D constant (mean of 0, 1), fJ | 86.0 | 41.7 | +106% (worse) |
+| clock energy / cycle, D toggling every cycle, fJ | 148.5 | 94.2 | +58% (worse) |
+| leakage (mean of states), pW | 1256 | 15.4 | +8062% (worse) |
+| area, um2 | 36.28 | 20.02 | +81% (worse) |
+
+Minimum D-to-Q at D-to-CLK offset (ps): ours D fall 209 at -35, D rise 330 at -18; kit D fall 505 at 131, D rise 475 at 73.
+
+**kr_hd__ipdcopcs_4** vs **sky130_fd_sc_hd__dfxtp_1**
+
+| figure | ours | kit | ours vs kit |
+|---|---|---|---|
+| min D-to-Q (worst of D rise/fall), ps | 304 | 505 | -40% (better) |
+| clock-to-Q (worst of Q rise/fall), ps | 333 | 370 | -10% (better) |
+| setup (worst of D rise/fall), ps | -51 | 119 | -170 ps |
+| hold (worst of D rise/fall), ps | 148 | -34 | +182 ps |
+| clock energy / cycle, D constant (mean of 0, 1), fJ | 71.7 | 41.7 | +72% (worse) |
+| clock energy / cycle, D toggling every cycle, fJ | 147.7 | 94.2 | +57% (worse) |
+| leakage (mean of states), pW | 2621 | 15.4 | +16929% (worse) |
+| area, um2 | 40.04 | 20.02 | +100% (worse) |
+
+Minimum D-to-Q at D-to-CLK offset (ps): ours D fall 207 at -45, D rise 304 at -29; kit D fall 505 at 131, D rise 475 at 73.
+
+**kr_hd__isoand_1** vs **sky130_fd_sc_hd__lpflow_isobufsrc_1**
+
+| figure | ours | kit | ours vs kit |
+|---|---|---|---|
+| A to X (worst of rise/fall), ps | 183 | 244 | -25% (better) |
+| enable to X (clamping edge and release, worst), ps | 163 | 226 | -28% (better) |
+| energy / 100 MHz cycle, A toggling, fJ | 55.9 | 51.9 | +8% (worse) |
+| leakage (mean of states), pW | 131.0 | 3.6 | +3567% (worse) |
+| area, um2 | 6.26 | 6.26 | same |
+
+**kr_hd__isoor_1** vs **sky130_fd_sc_hd__lpflow_inputiso1p_1**
+
+| figure | ours | kit | ours vs kit |
+|---|---|---|---|
+| A to X (worst of rise/fall), ps | 189 | 273 | -31% (better) |
+| enable to X (clamping edge and release, worst), ps | 165 | 289 | -43% (better) |
+| energy / 100 MHz cycle, A toggling, fJ | 66.0 | 51.1 | +29% (worse) |
+| leakage (mean of states), pW | 107.0 | 3.0 | +3513% (worse) |
+| area, um2 | 8.76 | 6.26 | +40% (worse) |
+
+### ss_125C_1v60
+
+**kr_hd__ipdco_2** vs **sky130_fd_sc_hd__dfxtp_1**
+
+| figure | ours | kit | ours vs kit |
+|---|---|---|---|
+| min D-to-Q (worst of D rise/fall), ps | 461 | 840 | -45% (better) |
+| clock-to-Q (worst of Q rise/fall), ps | 481 | 579 | -17% (better) |
+| setup (worst of D rise/fall), ps | -57 | 213 | -270 ps |
+| hold (worst of D rise/fall), ps | 198 | -58 | +256 ps |
+| clock energy / cycle, D constant (mean of 0, 1), fJ | 67.1 | 33.1 | +102% (worse) |
+| clock energy / cycle, D toggling every cycle, fJ | 115.6 | 75.3 | +54% (worse) |
+| leakage (mean of states), pW | 19346 | 149.4 | +12851% (worse) |
+| area, um2 | 36.28 | 20.02 | +81% (worse) |
+
+Minimum D-to-Q at D-to-CLK offset (ps): ours D fall 317 at -45, D rise 461 at -19; kit D fall 840 at 229, D rise 770 at 154.
+
+**kr_hd__ipdcopcs_4** vs **sky130_fd_sc_hd__dfxtp_1**
+
+| figure | ours | kit | ours vs kit |
+|---|---|---|---|
+| min D-to-Q (worst of D rise/fall), ps | 487 | 840 | -42% (better) |
+| clock-to-Q (worst of Q rise/fall), ps | 560 | 579 | -3% (better) |
+| setup (worst of D rise/fall), ps | -87 | 213 | -299 ps |
+| hold (worst of D rise/fall), ps | 281 | -58 | +339 ps |
+| clock energy / cycle, D constant (mean of 0, 1), fJ | 58.8 | 33.1 | +77% (worse) |
+| clock energy / cycle, D toggling every cycle, fJ | 116.0 | 75.3 | +54% (worse) |
+| leakage (mean of states), pW | 40309 | 149.4 | +26885% (worse) |
+| area, um2 | 40.04 | 20.02 | +100% (worse) |
+
+Minimum D-to-Q at D-to-CLK offset (ps): ours D fall 306 at -71, D rise 487 at -42; kit D fall 840 at 229, D rise 770 at 154.
+
+**kr_hd__isoand_1** vs **sky130_fd_sc_hd__lpflow_isobufsrc_1**
+
+| figure | ours | kit | ours vs kit |
+|---|---|---|---|
+| A to X (worst of rise/fall), ps | 260 | 346 | -25% (better) |
+| enable to X (clamping edge and release, worst), ps | 233 | 310 | -25% (better) |
+| energy / 100 MHz cycle, A toggling, fJ | 44.7 | 41.5 | +8% (worse) |
+| leakage (mean of states), pW | 3164 | 40.9 | +7631% (worse) |
+| area, um2 | 6.26 | 6.26 | same |
+
+**kr_hd__isoor_1** vs **sky130_fd_sc_hd__lpflow_inputiso1p_1**
+
+| figure | ours | kit | ours vs kit |
+|---|---|---|---|
+| A to X (worst of rise/fall), ps | 269 | 447 | -40% (better) |
+| enable to X (clamping edge and release, worst), ps | 235 | 476 | -51% (better) |
+| energy / 100 MHz cycle, A toggling, fJ | 53.5 | 40.8 | +31% (worse) |
+| leakage (mean of states), pW | 2838 | 41.4 | +6757% (worse) |
+| area, um2 | 8.76 | 6.26 | +40% (worse) |
