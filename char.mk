@@ -12,7 +12,8 @@
 #                  our cells and the kit's nearest cells, both Magic-RC-extracted, same
 #                  benches; build/char/proof/<corner>.json, read by keeperroute.report
 #                  into lib/report.md (make library).  make corners adds the other
-#                  corners in lib/report_corners.md.
+#                  corners in lib/report_corners.md, and every corner's keeper noise
+#                  margins in lib/margins_corners.md (keeperroute/char/margins.py).
 #   make charcheck the char tests (tests/test_char.py): extracted netlist vs Verilog in
 #                  Icarus, one fresh arc per cell, committed views == regenerated, OpenSTA.
 # Logs: build/log/char.log, build/log/corners.log.
@@ -33,6 +34,8 @@ corners: $(VENV)/.stamp $(GDS)
 	@mkdir -p $(CHAR_LOG)
 	@$(PY) -m keeperroute.char.proof --extra-corners -j $(CHAR_JOBS) > $(CHAR_LOG)/proof_corners.log 2>&1; \
 	 rc=$$?; grep -E '^(wrote|proof:)' $(CHAR_LOG)/proof_corners.log; \
+	 $(PY) -m keeperroute.char.margins --extra-corners -j $(CHAR_JOBS) > $(CHAR_LOG)/margins_corners.log 2>&1 || rc=1; \
+	 grep -E '^(wrote|margins:)' $(CHAR_LOG)/margins_corners.log; \
 	 if $(PY) -m keeperroute.char $(CELLS) --extra-corners -j $(CHAR_JOBS) > $(CHAR_LOG)/corners.log 2>&1; then \
 	   grep -E '^(wrote|char:)' $(CHAR_LOG)/corners.log; test $$rc = 0; \
 	 else tail -40 $(CHAR_LOG)/corners.log; echo "corners FAILED (log: $(CHAR_LOG)/corners.log)"; exit 1; fi

@@ -1,9 +1,11 @@
-"""Proof against the kit (issue 5).
+"""Proof against the kit and keeper noise margins (issue 5).
 
 * the proof (keeperroute/char/proof.py: our cells and the kit's nearest cells, both
   Magic-RC-extracted, same benches) runs at the CI corners, every compared cell is measured
   (no failure on either side), and lib/report.md equals the report regenerated from it;
-Results are cached in build/char/proof/cache like the characterisation.
+* every keeper-held / dynamic node of every library cell has a positive static noise
+  margin at the CI corners (keeperroute/char/margins.py);
+Results are cached in build/char (proof/cache, margins/cache) like the characterisation.
 """
 from __future__ import annotations
 
@@ -12,11 +14,14 @@ import sys
 
 import pytest
 
+from keeperroute.char import margins as mg
 from keeperroute.char import proof
 from keeperroute.char.cellinfo import ROOT, library_cells
 from keeperroute.char.corners import CI_CORNERS
+from keeperroute.char.extract import extract
 
 CELLS = library_cells()
+HELD = [c for c in CELLS if mg.held_nodes(c)]
 
 
 @pytest.fixture(scope="module")
@@ -39,3 +44,21 @@ def test_report_equals_regenerated(proof_data):
     committed = (ROOT / "lib" / "report.md").read_text()
     assert committed == p.stdout, "lib/report.md differs from the regenerated report " \
                                   "(run make library)"
+
+
+@pytest.mark.parametrize("k", CI_CORNERS)
+@pytest.mark.parametrize("cell", HELD)
+def test_keeper_noise_margin_positive(cell, k):
+    r = mg.margins(cell, k, extract(cell))
+    assert set(r) == set(mg.held_nodes(cell))
+    bad = {n: x for n, x in r.items() if not x["margin"] > 0}
+    assert not bad, f"{cell} at {k}: margin not positive: {bad}"
+
+
+def test_net_map_finds_the_annotated_nodes():
+    """The annotated nodes of every flip-flop are found in the RC netlist, each on its
+    own extracted net."""
+    for c in HELD:
+        m = mg.net_map(c, extract(c))
+        got = [m.get(n) for n in mg.held_nodes(c)]
+        assert None not in got and len(set(got)) == len(got), (c, got)

@@ -17,6 +17,7 @@ from . import spice
 from .cellinfo import ROOT, library_cells
 from .corners import ALL_CORNERS, CI_CORNERS, EXTRA_CORNERS, TYPICAL, corner as parse_corner
 from .engine import characterise
+from .margins import margins
 from .extract import extract, gds_path
 
 
@@ -35,7 +36,9 @@ def run(cells: list[str], corners: list[str], use_cache: bool = True,
 
     def one(ck):
         try:
-            return characterise(ck[0], ck[1], nets[ck[0]], use_cache)
+            r = characterise(ck[0], ck[1], nets[ck[0]], use_cache)
+            r["margins"] = margins(ck[0], ck[1], nets[ck[0]], use_cache)
+            return r
         except _ERRORS as e:
             if errors is None:
                 raise

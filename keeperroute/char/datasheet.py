@@ -172,6 +172,19 @@ def write_datasheet(cell: str, results: dict[str, dict], area: float, png: Path,
     per = [figures(info, results[k]) for k in CI_CORNERS]
     for i, (label, _) in enumerate(per[0]):
         L.append(f"| {label} | " + " | ".join(p[i][1] for p in per) + " |")
+    mg = [results[k].get("margins") or {} for k in CI_CORNERS]
+    if any(mg):
+        L += ["", "## Keeper noise margins", "",
+              "Static noise margin of each keeper-held / dynamic node (annotation roles "
+              "dynamic, keeper): the DC voltage forced on the node, from its held value, "
+              "before the held value is lost (keeperroute/char/margins.py); the worst held "
+              "state.  Every corner: `lib/margins_corners.md` (make corners).", "",
+              "| node | " + " | ".join(f"{k} (mV)" for k in CI_CORNERS) + " | worst state ("
+              + CI_CORNERS[0] + ") |",
+              "|---|" + "---|" * len(CI_CORNERS) + "---|"]
+        for n in mg[0]:
+            L.append(f"| {n} | " + " | ".join(f"{m[n]['margin'] * 1e3:.0f}" for m in mg)
+                     + f" | {mg[0][n]['state']}: {mg[0][n]['by']} |")
     L += ["", "Conditions: `docs/characterisation.md`; full tables: `lib/liberty/`.", ""]
     return "\n".join(L)
 

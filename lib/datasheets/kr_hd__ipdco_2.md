@@ -46,4 +46,13 @@ Implicit-pulsed data-close-to-output flip-flop (ip-DCO).
 | energy per D toggle pair, CLK low (fJ) | 5.6 | 6.9 |
 | leakage mean / max over states (nW) | 1.256 / 1.780 | 19.346 / 26.872 |
 
+## Keeper noise margins
+
+Static noise margin of each keeper-held / dynamic node (annotation roles dynamic, keeper): the DC voltage forced on the node, from its held value, before the held value is lost (keeperroute/char/margins.py); the worst held state.  Every corner: `lib/margins_corners.md` (make corners).
+
+| node | tt_027C_1v80 (mV) | ss_125C_1v60 (mV) | worst state (tt_027C_1v80) |
+|---|---|---|---|
+| X | 848 | 816 | D=1, CLK=1, stored 1: restoring current reverses |
+| QI | 881 | 786 | D=1, CLK=0, stored 0: restoring current reverses |
+
 Conditions: `docs/characterisation.md`; full tables: `lib/liberty/`.

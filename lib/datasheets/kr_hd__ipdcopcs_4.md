@@ -46,4 +46,14 @@ Implicit-pulsed DCO flip-flop with the conditional pulse.
 | energy per D toggle pair, CLK low (fJ) | 3.7 | 3.2 |
 | leakage mean / max over states (nW) | 2.621 / 4.125 | 40.309 / 61.989 |
 
+## Keeper noise margins
+
+Static noise margin of each keeper-held / dynamic node (annotation roles dynamic, keeper): the DC voltage forced on the node, from its held value, before the held value is lost (keeperroute/char/margins.py); the worst held state.  Every corner: `lib/margins_corners.md` (make corners).
+
+| node | tt_027C_1v80 (mV) | ss_125C_1v60 (mV) | worst state (tt_027C_1v80) |
+|---|---|---|---|
+| X | 894 | 708 | D=1, CLK=1, stored 0: restoring current reverses |
+| Z | 792 | 750 | D=1, CLK=1, stored 0: X flips |
+| QI | 895 | 761 | D=0, CLK=0, stored 0: restoring current reverses |
+
 Conditions: `docs/characterisation.md`; full tables: `lib/liberty/`.
