@@ -1,10 +1,12 @@
-"""Proof against the kit and keeper noise margins (issue 5).
+"""Proof against the kit, keeper noise margins and the Z-pulse check (issue 5).
 
 * the proof (keeperroute/char/proof.py: our cells and the kit's nearest cells, both
   Magic-RC-extracted, same benches) runs at the CI corners, every compared cell is measured
   (no failure on either side), and lib/report.md equals the report regenerated from it;
 * every keeper-held / dynamic node of every library cell has a positive static noise
   margin at the CI corners (keeperroute/char/margins.py);
+* the node-Z pulse of every ip-DCO-PCS cell captures a 1 and a 0 at -40, 27 and 125 C on
+  the extracted netlist (keeperroute/char/zpulse.py).
 Results are cached in build/char (proof/cache, margins/cache) like the characterisation.
 """
 from __future__ import annotations
@@ -15,7 +17,7 @@ import sys
 import pytest
 
 from keeperroute.char import margins as mg
-from keeperroute.char import proof
+from keeperroute.char import proof, zpulse
 from keeperroute.char.cellinfo import ROOT, library_cells
 from keeperroute.char.corners import CI_CORNERS
 from keeperroute.char.extract import extract
@@ -53,6 +55,13 @@ def test_keeper_noise_margin_positive(cell, k):
     assert set(r) == set(mg.held_nodes(cell))
     bad = {n: x for n, x in r.items() if not x["margin"] > 0}
     assert not bad, f"{cell} at {k}: margin not positive: {bad}"
+
+
+@pytest.mark.parametrize("k", zpulse.ZPULSE_CORNERS)
+@pytest.mark.parametrize("cell", zpulse.zpulse_cells(CELLS))
+def test_z_pulse_captures_1_and_0(cell, k):
+    r = zpulse.zpulse(cell, k, extract(cell))
+    assert r["ok"], f"{cell} at {k}: {r}"
 
 
 def test_net_map_finds_the_annotated_nodes():

@@ -129,3 +129,42 @@ extraction that was not reproducible, and either must be seen.
 * OpenSTA (`sta -no_init -exit`, `read_liberty`, `report_lib_cell` on every cell) prints
   no warning for either Liberty; the Verilog compiles in Icarus (`-g2012`) with and without
   `USE_POWER_PINS`.
+
+## Proof against the kit (`make proof`, `keeperroute/char/proof.py`)
+
+Our cells beside the kit's nearest cells (`proof.PAIRS`: ipdco_2 and ipdcopcs_4 against
+`sky130_fd_sc_hd__dfxtp_1`, isoand_1 against `__lpflow_isobufsrc_1`, isoor_1 against
+`__lpflow_inputiso1p_1`; the shifters against `__lpflow_lsbuf_lh_isowell_tap_1` once they
+are in the library). Both sides are Magic-RC-extracted from GDS the same way (the kit cell
+from the kit's GDS into `build/char/kit/`, never copied into the repository) and driven by
+the same benches: 50 ps (10-90 %) ramps, a load of four kit inv_1 inputs (whatever the
+drive), a 100 MHz clock, energy = charge from VPWR x VDD per cycle. Figures: minimum D-to-Q
+(D-to-CLK offset swept in 10 ps steps from 250 ps above the setup time to 60 ps below it,
+then 2 ps steps around the best point; worst of D rising / falling), clock-to-Q, setup and
+hold (the engine's bisection and criterion), clock energy per cycle with D constant (mean
+of D = 0 and D = 1, both shown in the JSON) and with D toggling every cycle, leakage (mean
+over states), area (ours: the layout; the kit's: its LEF). Clamps: A to X, enable to X,
+energy per 100 MHz cycle with A toggling, leakage, area.
+`build/char/proof/<corner>.json`, cached in `build/char/proof/cache` by both extracted
+netlists' hashes, the corner and the sources; the CI corners go into `lib/report.md`
+(`make library`; `tests/test_proof.py` checks it equals the regenerated report), the other
+corners into `lib/report_corners.md` (`make corners`).
+
+## Keeper noise margin (`keeperroute/char/margins.py`)
+
+For every net whose annotation role is `dynamic` or `keeper`: the net is found in the RC
+netlist (no labels on internal nets: the extracted devices are matched to the schematic,
+parallel fingers merged, by colour refinement from the port names); each held state (every
+input state and stored value, set by a transient) is followed by an ideal source switched
+onto the node at its held value and ramped (100 ns, quasi-static) to the far rail. The held
+value is lost where the current the cell returns into the source reverses (the separatrix
+of the keeper loop) or where another annotated node flips. Margin = forced voltage there -
+held value; a node's margin is its worst state. CI corners: in the datasheets and positive
+as a test (`tests/test_proof.py`); every corner: `lib/margins_corners.md` (`make corners`).
+
+## Z-pulse check (`keeperroute/char/zpulse.py`)
+
+Every ip-DCO-PCS cell, on the RC netlist at tt 1.80 V and -40, 27 and 125 C: the engine's
+clock-to-output probe (a 1, a 0, a repeated 0, a 1, a repeated 1) must capture and hold
+every value, and node Z (brought out of the extracted netlist) must peak above 0.3 VDD in
+the edge that captures the 1 and in the one that captures the 0 (`tests/test_proof.py`).
