@@ -1,6 +1,9 @@
-"""Session hooks: the damage x cell x caught-by table of issue 7."""
+"""Session hooks: the damage x cell x caught-by table of issue 7; KR_CHAR_JOBS=N limits the
+ngspice processes the tests run at once (default: the number of CPUs), e.g. on a shared
+machine."""
 from __future__ import annotations
 
+import os
 import sys
 from pathlib import Path
 
@@ -9,6 +12,10 @@ sys.path.insert(0, str(Path(__file__).parent))
 from damage_table import TABLE  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+
+if os.environ.get("KR_CHAR_JOBS"):
+    from keeperroute.char import spice
+    spice.set_jobs(int(os.environ["KR_CHAR_JOBS"]))
 
 
 def pytest_sessionfinish(session, exitstatus):
