@@ -89,6 +89,7 @@ CORNERS: dict[str, Corner] = {c.name: c for c in (
     Corner("ff", "ff", -40, 1.95),
     Corner("tt_m40", "tt", -40, 1.80),
     Corner("tt_125", "tt", 125, 1.80),
+    Corner("ss_m40", "ss", -40, 1.60),
 )}
 
 

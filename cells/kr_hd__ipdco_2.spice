@@ -32,8 +32,16 @@ XMP12 CKBD CK2 VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.25
 XMN12 CKBD CK2 VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.25
 *
 * ---- stage 1: dynamic node X ----
-* XMP1: precharges X to VPWR while CLK is low.
-XMP1 X CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.65 L=0.15
+* XMP1: precharges X to VPWR while CLK is low.  W = 1.0 (was 0.65, the widest single
+* finger of the p band): after a 1 is captured MP1 must lift X past the keeper inverter's
+* trip (about 0.77 V at ss -40 C) against the keeper nfet XMN6, which holds X low with
+* XB high.  At ss -40 C 1.60 V the pfet threshold is 0.79 V while the long keeper nfet
+* (0.42/1.0) loses little to the cold: at X = 0.75 V a 0.65 um MP1 gives 48 uA against
+* XMN6's 42 uA (ss 125 C: 68 against 24), so X stalled at 0.7-0.85 V for the whole low
+* phase, the stack (D 50 ps before the edge) could not be told from a held 1, and a 0
+* arriving late was lost (Q stayed 1 after E6).  1.0 um gives 74 uA: X is precharged
+* 350 ps after CLK falls at ss -40 C.  Costs 0.3 fF on CLK, no finger, no column.
+XMP1 X CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
 * XMN1: data transistor, top of the three-high stack (next to X).
 XMN1 X D n1 VNB sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 nf=2
 * XMN2: clock transistor of the stack: opens the window at the rising CLK edge (and keeps

@@ -49,7 +49,8 @@ def results(request):
     wanted = []
     for item in request.session.items:
         cs = getattr(item, "callspec", None)
-        if item.module is request.module and cs and (cs.params["cell"], cs.params["corner"]) not in wanted:
+        if (item.module is request.module and cs and "corner" in cs.params
+                and (cs.params["cell"], cs.params["corner"]) not in wanted):
             wanted.append((cs.params["cell"], cs.params["corner"]))
     todo = [w for w in wanted if w not in _RESULTS]
     with ThreadPoolExecutor(max_workers=pl.MAX_JOBS) as ex:
@@ -58,6 +59,7 @@ def results(request):
     return _RESULTS
 
 
+# every corner of bench/prelayout.py CORNERS, ss -40 C 1.60 V (ss_m40) included
 @pytest.mark.parametrize("cell,corner", CASES)
 def test_prelayout(results, cell, corner):
     if (cell, corner) not in results:
