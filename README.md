@@ -89,8 +89,11 @@ sources in `cells/` are designed and simulated before layout (`tests/test_prelay
   `kr_hd__isoor_1` (3.22 um) are in the library; `kr_hd__isolatch_1` lays out clean
   (5.98 um) but waits for latch characterisation.
 - Pulsed flip-flops: `kr_hd__ipdco_2` (13.34 um) and `kr_hd__ipdcopcs_4` (14.72 um) are in
-  the library. Both fail to capture at ss -40 C 1.60 V (`make corners` says so and writes no
-  Liberty for that corner). The others lay out DRC- and LVS-clean between taps at 15.2-17 um (ipdco_1 and
+  the library. ss -40 C 1.60 V (`ss_m40`) is a corner of the pre-layout bench and of `make test`:
+  `kr_hd__ipdco_2` passes it since its precharge pfet MP1 was widened (0.65 -> 1.0 um);
+  `kr_hd__ipdcopcs_4` (and the other pass-transistor-pulse cells: ipdcopcs_1/_2, epdcopt_1,
+  epcdffpt_1) still fails to capture a 1 there -- no sizing fixes it, a circuit change is
+  needed (`docs/flipflops.md`, "The slow-cold corner"), and the failing tests show it. The others lay out DRC- and LVS-clean between taps at 15.2-17 um (ipdco_1 and
   epdcopt_1 at 15.18 um, one site too many), or not at all yet (the ep-CDFF pair, ipdcopcs_1
   and _2 stay congested), and fail LU.2/LU.3 where two copies abut between taps or sit between
   two dfxtp_1: they join the library when they fit (about 14.7 um). Layout takes 2-6 minutes

@@ -75,7 +75,8 @@ as explained), +2 (QN buffer: the brief asks for a QN pin, and QB must not be lo
 outside because it gates the discharge), -1 (the unidentified device of the seed) = +3.
 
 ### ip-DCO (`kr_hd__ipdco_1`, `_2`, 23)
-No separate pulse: MP1 (gate CLK) precharges X while CLK is low; X is discharged through
+No separate pulse: MP1 (gate CLK, 1.0 um so that it wins against the keeper nfet at ss
+-40 C, see "The slow-cold corner") precharges X while CLK is low; X is discharged through
 MN1 (D) over MN2 (CLK) over MN3 (CKBD), i.e. only in the window where CLK is high and the
 three-inverter-delayed CKBD has not yet fallen -- three series nfets, the slower discharge
 the seed mentions.  X is held by I1/I2 for the rest of the high phase, so stage 2 may use
@@ -152,7 +153,9 @@ inverters) are included in place; a `.spiceinit` with the kit spinit's settings
 (`ngbehavior=hsa`, `ng_nomodcheck`) and `num_threads=1` is written next to each deck.  At most
 two ngspice run at once.
 
-* corners: tt 27 C 1.80 V, ss 125 C 1.60 V, ff -40 C 1.95 V, tt -40 C 1.80 V, tt 125 C 1.80 V;
+* corners: tt 27 C 1.80 V, ss 125 C 1.60 V, ff -40 C 1.95 V, tt -40 C 1.80 V, tt 125 C 1.80 V,
+  ss -40 C 1.60 V (`ss_m40`, added with the cold-slow analysis below: the mission says the cells
+  work from -40 to 125 C, and this is the slow end of that range);
 * CLK and D: ideal ramps of 50 ps 10-90 %; CLK period 2 ns, 50 % duty;
 * load: each output drives 4 x drive inputs of the kit's `sky130_fd_sc_hd__inv_1` (4 for
   `_1`: 8.2 fF at tt, 8 for `_2`, 16 for `_4`);
@@ -184,10 +187,75 @@ two ngspice run at once.
   arrive after the edge); hold = smallest D-after-CLK change that does not disturb the
   captured value.
 
+## The slow-cold corner: ss -40 C 1.60 V (`ss_m40`)
+
+`ss_m40` is one of the bench's corners and so one of the cases of `tests/test_prelayout.py`
+(`make test`).  Before this work it had never been simulated; at first run five flip-flops
+of nine failed there:
+
+| cell | ss_m40 before | cause | change | ss_m40 after |
+|---|---|---|---|---|
+| epdco_1, epcdff_1 | pass | - | none | pass |
+| ipdco_1, ipdco_2 | FAIL: D = 0 arriving 50 ps before E6 not captured (Q stayed 1; then Q fell at E7, the "glitch at repeat edge E7") | X not precharged (below) | XMP1 W 0.65 -> 1.0 | pass, nominal and 20 % cut |
+| epdcopt_1, epcdffpt_1, ipdcopcs_1/_2/_4 | FAIL: a 1 is never captured | Z pulse too weak and too short, P3 never turns on (below) | none found by sizing: **still failing, see below** | FAIL |
+
+**ip-DCO (node X, devices MP1 against the keeper nfet XMN6).**  After a 1 is captured X is
+held low by XMN6 (0.42/1.0, gate XB high).  When CLK falls, MP1 must lift X past the trip
+of the keeper inverter I1 (0.77 V at ss -40 C) against XMN6.  At ss -40 C the pfet threshold
+is 0.79 V (0.42 V at ss 125 C) while the long keeper nfet loses little to the cold: at
+X = 0.75 V a 0.65 um MP1 gives 48 uA against XMN6's 42 uA (ss 125 C: 68 against 24 uA).  X
+crept from 0.45 to 0.85 V over the whole 1 ns low phase and never flipped the keeper.  At E6
+(D falls 50 ps before the edge) X was therefore still at 0.9 V with XB high when CLK rose,
+stage 2 saw a discharged X, and Q stayed 1; at E7 (D = 0 steady, X now properly precharged)
+Q fell -- the reported "glitch at repeat edge E7".  MP1 = 1.0 um (the widest single finger of
+the p band, no added column) gives 74 uA: X is precharged 350 ps after CLK falls at ss
+-40 C.  Cost: +0.35 um of gate on CLK (about 0.3 fF).  The layout of `kr_hd__ipdco_2` stays
+13.34 um and signs off (DRC/LVS).
+
+**Pass-transistor cells (node Z, devices N6/N7 -> N3, P3, keeper I2/XMK1).**  Z is a pass-
+transistor high: at ss -40 C it peaks at 1.01-1.08 V (nfet threshold 0.84 V there, so N3 has
+about 0.25 V of overdrive).  The D.Z stack then carries about the same current as at ss
+125 C (35 against 40 uA for a 0.65 um nfet at Vgs = 1.05 V), but
+
+* the PCS window is the falling delay of I1's long nfet (0.42/1.5), which is mobility-limited
+  and so *shorter* when cold: 93 ps at ss -40 C against 171 ps at ss 125 C (the ip-DCO's
+  short three-inverter chain is flat: 134 / 132 ps);
+* P3 must see CKBD - X > |Vtp| = 0.79 V before it enhances Z; CKBD has collapsed before X
+  has fallen that far, so Z is not enhanced at all (peak 1.08 V for a 1 and for a 0);
+* the keeper inverter's trip is only 0.77 V.  X stops at 0.70-0.71 V when the window closes
+  (ip-DCO-PCS and ep-DCO-PT alike) and the keeper pfet XMK1 pulls it back up: no capture.
+
+What was tried on `kr_hd__ipdcopcs_1` at ss -40 C (each nominal run, 20 % cut where the nominal
+passed; all with MP1 = 1.0, which the PCS also needs once it captures):
+
+| change | window ss -40 / ss 125 C (ps) | result |
+|---|---|---|
+| I1 nfet L 1.5 -> 2.0 | 114 / - | X latched only after 600 ps: tcq 813 ps, FAIL |
+| I1 nfet L 1.5 -> 2.5 | 136 / 347 | ss -40: tcq 547 ps, Q at 1.1 V 600 ps after E1, FAIL; ss 125: captures D rising 300 ps after the edge, FAIL |
+| I1 nfet L 1.5 -> 3.0 | 157 / - | FAIL (Q at 1.28 V 600 ps after E3) |
+| I1 pfet W 0.42 -> 1.0 (+ L 1.5, 1.0 or 0.8) | 102 / -; 76 / 116; 68 / 99 | FAIL |
+| XMP2 1.5 (2 fingers) -> 2.0 (2 fingers) with L = 2.0 / 2.5 | 114 / 136 | FAIL |
+| XMN5 L 0.15 -> 0.5 or 1.0 (raise I2's trip) | 93 | FAIL (the longer gate loads X) |
+| X load cut: XMP2 -> 1.0 (1 finger), P3 -> 0.65, XMN4 -> 0.42 | 89 | FAIL |
+| stack N1, N3 1.3 -> 1.95 um (3 fingers each) | 93 | X latched after 900 ps, FAIL |
+| XMP5 1.0 -> 2.0 (2 fingers) | 93 | FAIL |
+| P3's source CKBD -> CLK (circuit change) | 82 | FAIL at ss -40 C, and the 20 % cut fails at tt -40 C |
+
+No sizing within the cells' devices (or with one or two more fingers) passes ss -40 C
+without breaking the hold at ss 125 C: the window would have to grow when cold and a single
+long-channel inverter shrinks instead.  The ep-DCO-PT/ep-CDFF-PT have a flat three-inverter
+window (189 / 181 ps) and still fail, because of the Z level and the P3 trip alone.  What is
+left is a circuit change beyond sizing, not done here: a full-swing pulse (the NAND pulse
+of the ep-DCO, which passes) or a delay element that does not speed up when cold.  These five
+cells therefore **fail** `tests/test_prelayout.py` at `ss_m40` -- on purpose, visibly; no
+check was loosened.  `kr_hd__ipdcopcs_4` is in `cells/LIBRARY` and fails there too (as `make
+corners` already said for `ss_n40C_1v60`).
+
 ## Results
 
-All nine cells pass every check at all five corners, nominal and with the pulse cut by
-20 % (pytest).  Figures below are from `python -m bench.prelayout --margin --sweep`
+All nine cells pass every check at the first five corners, nominal and with the pulse cut by
+20 % (pytest); at ss -40 C only epdco_1, epcdff_1, ipdco_1 and ipdco_2 do (section above).
+The tables below are from before MP1 of the ip-DCO was widened, except where marked.  Figures below are from `python -m bench.prelayout --margin --sweep`
 (pre-layout: no wiring, no junction areas -- the kit's hd netlists simulate 30-40 % faster
 than their Liberty for the same reason); times in ps.
 
