@@ -95,11 +95,11 @@ module kr_hd__ipdco_2 (
     always @(notifier) iq_Q <= 1'bx;
     assign Q = pwr_ok ? iq_Q : 1'bx;
     specify
-        (posedge CLK => (Q +: D)) = (0.3687, 0.2575);
-        $setup(D, posedge CLK, 0.0000, notifier);  // Liberty: -0.0240 ns
-        $hold(posedge CLK, D, 0.1354, notifier);
-        $width(posedge CLK, 0.1925, 0, notifier);
-        $width(negedge CLK, 0.3233, 0, notifier);
+        (posedge CLK => (Q +: D)) = (0.3684, 0.2536);
+        $setup(D, posedge CLK, 0.0000, notifier);  // Liberty: -0.0229 ns
+        $hold(posedge CLK, D, 0.1356, notifier);
+        $width(posedge CLK, 0.2072, 0, notifier);
+        $width(negedge CLK, 0.3104, 0, notifier);
     endspecify
 endmodule
 `endcelldefine

@@ -17,7 +17,7 @@ Routed length of each net the annotation marks `dynamic` (li1 and met1, nm), the
 
 | cell | net | li1 nm | met1 nm |
 |---|---|---|---|
-| kr_hd__ipdco_2 | X | 3705 | 6630 |
+| kr_hd__ipdco_2 | X | 2740 | 10000 |
 | kr_hd__ipdcopcs_4 | X | 11090 | 3295 |
 | kr_hd__ipdcopcs_4 | Z | 3550 | 9100 |
 

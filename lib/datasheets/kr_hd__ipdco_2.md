@@ -18,8 +18,8 @@ Implicit-pulsed data-close-to-output flip-flop (ip-DCO).
 
 | pin | direction | C tt_027C_1v80 (fF) | C ss_125C_1v60 (fF) | related power / ground |
 |---|---|---|---|---|
-| D | input | 1.38 | 1.42 | VPWR / VGND |
-| CLK | input (clock) | 9.18 | 9.10 | VPWR / VGND |
+| D | input | 1.49 | 1.43 | VPWR / VGND |
+| CLK | input (clock) | 10.79 | 10.63 | VPWR / VGND |
 | Q | output | - | - | VPWR / VGND |
 
 ## Truth table
@@ -34,16 +34,16 @@ Implicit-pulsed data-close-to-output flip-flop (ip-DCO).
 
 | figure | tt_027C_1v80 | ss_125C_1v60 |
 |---|---|---|
-| CLK -> Q rise / fall (ps) | 368.7 / 257.5 | 517.0 / 380.8 |
-| Q transition rise / fall (ps) | 107.7 / 74.0 | 134.9 / 107.1 |
-| setup D rising / falling (ps) | -24.0 / -35.8 | -49.6 / -49.1 |
-| minimum D-to-Q: setup + clock-to-Q, worse edge (ps) | 344.7 | 467.4 |
-| hold D rising / falling (ps) | 103.4 / 135.4 | 154.1 / 201.8 |
-| minimum pulse width CLK high / low (ps) | 192.5 / 323.3 | 266.2 / 400.7 |
-| CLK max transition (ps) | 714.0 | 1500.0 |
-| energy per CLK cycle, D=1, Q=1 held (fJ) | 132.7 | 103.1 |
-| energy per CLK cycle, D=0, Q=0 held (fJ) | 39.4 | 32.0 |
-| energy per D toggle pair, CLK low (fJ) | 5.6 | 6.9 |
-| leakage mean / max over states (nW) | 1.256 / 1.780 | 19.346 / 26.872 |
+| CLK -> Q rise / fall (ps) | 368.4 / 253.6 | 518.3 / 375.2 |
+| Q transition rise / fall (ps) | 106.1 / 72.7 | 132.8 / 105.3 |
+| setup D rising / falling (ps) | -22.9 / -36.0 | -46.4 / -50.8 |
+| minimum D-to-Q: setup + clock-to-Q, worse edge (ps) | 345.4 | 471.9 |
+| hold D rising / falling (ps) | 99.9 / 135.6 | 147.9 / 205.1 |
+| minimum pulse width CLK high / low (ps) | 207.2 / 310.4 | 293.8 / 419.1 |
+| CLK max transition (ps) | 650.7 | 1135.5 |
+| energy per CLK cycle, D=1, Q=1 held (fJ) | 129.0 | 101.8 |
+| energy per CLK cycle, D=0, Q=0 held (fJ) | 40.1 | 32.6 |
+| energy per D toggle pair, CLK low (fJ) | 6.4 | 7.5 |
+| leakage mean / max over states (nW) | 1.341 / 1.780 | 20.356 / 26.881 |
 
 Conditions: `docs/characterisation.md`; full tables: `lib/liberty/`.
