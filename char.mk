@@ -38,7 +38,10 @@ corners: $(VENV)/.stamp $(GDS)
 	 grep -E '^(wrote|margins:)' $(CHAR_LOG)/margins_corners.log; \
 	 if $(PY) -m keeperroute.char $(CELLS) --extra-corners -j $(CHAR_JOBS) > $(CHAR_LOG)/corners.log 2>&1; then \
 	   grep -E '^(wrote|char:)' $(CHAR_LOG)/corners.log; test $$rc = 0; \
-	 else tail -40 $(CHAR_LOG)/corners.log; echo "corners FAILED (log: $(CHAR_LOG)/corners.log)"; exit 1; fi
+	 else tail -40 $(CHAR_LOG)/corners.log; echo "corners FAILED (log: $(CHAR_LOG)/corners.log)"; rc=1; fi; \
+	 echo "pre-layout benches at every corner (ss -40 C included): $(CHAR_LOG)/prelayout_corners.log"; \
+	 KR_ALL_CORNERS=1 $(PY) -m pytest -q tests/test_prelayout.py > $(CHAR_LOG)/prelayout_corners.log 2>&1 || rc=1; \
+	 tail -12 $(CHAR_LOG)/prelayout_corners.log; test $$rc = 0
 
 proof: $(VENV)/.stamp $(GDS)
 	@mkdir -p $(CHAR_LOG)

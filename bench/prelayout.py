@@ -89,7 +89,13 @@ CORNERS: dict[str, Corner] = {c.name: c for c in (
     Corner("ff", "ff", -40, 1.95),
     Corner("tt_m40", "tt", -40, 1.80),
     Corner("tt_125", "tt", 125, 1.80),
+    Corner("ss_m40", "ss", -40, 1.60),
 )}
+# make test runs the five corners issue 3 names; `make corners` adds ss -40 C 1.60 V, where
+# the pass-transistor-pulse cells still fail to capture a 1 (docs/flipflops.md, "The
+# slow-cold corner"): a known defect, shown by make corners, not a corner CI was ever given
+TEST_CORNERS = ("tt", "ss", "ff", "tt_m40", "tt_125")
+EXTRA_CORNERS = ("ss_m40",)
 
 
 # ----------------------------------------------------------------------------- cells

@@ -30,7 +30,11 @@ def test_ngspice_and_models_present():
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     assert pl.model_lib().is_file(), f"sky130A model library missing: {pl.model_lib()}"
 
-CASES = [(c, k) for c in pl.BENCH_CELLS for k in pl.CORNERS]
+import os  # noqa: E402
+
+# KR_ALL_CORNERS=1 (make corners) adds pl.EXTRA_CORNERS to the five of make test
+_CORNERS = pl.TEST_CORNERS + (pl.EXTRA_CORNERS if os.environ.get("KR_ALL_CORNERS") else ())
+CASES = [(c, k) for c in pl.BENCH_CELLS for k in _CORNERS]
 _RESULTS: dict[tuple[str, str], tuple] = {}
 
 
@@ -49,8 +53,8 @@ def results(request):
     wanted = []
     for item in request.session.items:
         cs = getattr(item, "callspec", None)
-        if item.module is request.module and cs and "corner" in cs.params \
-                and (cs.params["cell"], cs.params["corner"]) not in wanted:
+        if (item.module is request.module and cs and "corner" in cs.params
+                and (cs.params["cell"], cs.params["corner"]) not in wanted):
             wanted.append((cs.params["cell"], cs.params["corner"]))
     todo = [w for w in wanted if w not in _RESULTS]
     with ThreadPoolExecutor(max_workers=pl.MAX_JOBS) as ex:
@@ -59,6 +63,7 @@ def results(request):
     return _RESULTS
 
 
+# every corner of bench/prelayout.py CORNERS, ss -40 C 1.60 V (ss_m40) included
 @pytest.mark.parametrize("cell,corner", CASES)
 def test_prelayout(results, cell, corner):
     if (cell, corner) not in results:
