@@ -178,14 +178,23 @@ TWIN = {
     "Y = !A": "sky130_fd_sc_hd__inv_1",
     "X = A": "sky130_fd_sc_hd__buf_2",
     "Q = D @ posedge CLK": "sky130_fd_sc_hd__dfxtp_1",
+    # the clamps' twins are plain gates of the same function (kit pin names differ)
+    "X = A & SLEEP_B": ("sky130_fd_sc_hd__and2_1", {"SLEEP_B": "B"}),
+    "X = A | SLEEP": ("sky130_fd_sc_hd__or2_1", {"SLEEP": "B"}),
 }
 
 
 def twin_name(info: CellInfo) -> str:
+    return _twin(info)[0]
+
+
+def _twin(info: CellInfo) -> tuple[str, dict[str, str]]:
+    """(kit cell, our pin -> its pin for the pins whose names differ)."""
     key = re.sub(r"\s+", " ", info.function_text.strip())
     if key not in TWIN:
         raise KeyError(f"{info.name}: no kit twin for function {key!r} (add it to TWIN)")
-    return TWIN[key]
+    t = TWIN[key]
+    return (t, {}) if isinstance(t, str) else t
 
 
 def verilog(b: Block, twin: bool = False) -> str:
@@ -199,8 +208,8 @@ def verilog(b: Block, twin: bool = False) -> str:
     for n, e in b.assigns:
         out.append(f"    assign {n} = {e};")
     for i in b.insts:
-        pins = ", ".join(f".{p}({n})" for p, n in i.conn.items())
-        cell = twin_name(i.cell) if twin else i.cell.name
+        cell, ren = _twin(i.cell) if twin else (i.cell.name, {})
+        pins = ", ".join(f".{ren.get(p, p)}({n})" for p, n in i.conn.items())
         out.append(f"    (* keep *) {cell} {i.name} ({pins});")
     out += ["endmodule", ""]
     return "\n".join(out)

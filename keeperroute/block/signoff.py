@@ -313,7 +313,12 @@ def lvs() -> int:
     finals = re.findall(r"Final result:\s*(.*)", text)
     final = finals[-1].strip() if finals else "none"
     reasons = [] if final.startswith("Circuits match uniquely") else [f"final: {final}"]
-    top_part = text  # failure strings anywhere fail (sub-cell mismatches included)
+    # failure strings anywhere fail (sub-cell mismatches included), except in netgen's notes
+    # on reading the Verilog: "Verilog placeholder X replaced by SPICE definition" with the
+    # placeholder's pin table, where a pin the netlist leaves unconnected (the output of a
+    # CTS dummy load, clkload*) shows as "(no matching pin)" before any comparison is made
+    top_part = re.sub(r"Verilog placeholder \S+ replaced by SPICE definition\s*\n\s*"
+                      r"Subcircuit pins:.*?\n-{40,}\n", "", text, flags=re.S)
     for s in FAIL_STRINGS:
         hits = [ln.strip() for ln in top_part.splitlines() if s in ln]
         if hits:

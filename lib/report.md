@@ -17,7 +17,7 @@ Each net the annotation marks `dynamic`: routed length (li1 and met1, nm, the ro
 
 | cell | net | li1 nm | met1 nm | wire C fF |
 |---|---|---|---|---|
-| kr_hd__ipdco_2 | X | 3705 | 6630 | 2.83 |
+| kr_hd__ipdco_2 | X | 2740 | 10000 | 2.93 |
 | kr_hd__ipdcopcs_4 | X | 11090 | 3295 | 2.71 |
 | kr_hd__ipdcopcs_4 | Z | 3550 | 9100 | 3.12 |
 
@@ -51,14 +51,14 @@ Both sides Magic-RC-extracted from GDS (the kit cell from the kit's GDS into bui
 |---|---|---|---|
 | min D-to-Q (worst of D rise/fall), ps | 330 | 505 | -35% (better) |
 | clock-to-Q (worst of Q rise/fall), ps | 339 | 370 | -8% (better) |
-| setup (worst of D rise/fall), ps | -36 | 119 | -155 ps |
+| setup (worst of D rise/fall), ps | -34 | 119 | -153 ps |
 | hold (worst of D rise/fall), ps | 133 | -34 | +167 ps |
-| clock energy / cycle, D constant (mean of 0, 1), fJ | 86.0 | 41.7 | +106% (worse) |
-| clock energy / cycle, D toggling every cycle, fJ | 148.5 | 94.2 | +58% (worse) |
-| leakage (mean of states), pW | 1256 | 15.4 | +8062% (worse) |
+| clock energy / cycle, D constant (mean of 0, 1), fJ | 84.1 | 41.7 | +102% (worse) |
+| clock energy / cycle, D toggling every cycle, fJ | 145.5 | 94.2 | +54% (worse) |
+| leakage (mean of states), pW | 1341 | 15.4 | +8613% (worse) |
 | area, um2 | 36.28 | 20.02 | +81% (worse) |
 
-Minimum D-to-Q at D-to-CLK offset (ps): ours D fall 209 at -35, D rise 330 at -18; kit D fall 505 at 131, D rise 475 at 73.
+Minimum D-to-Q at D-to-CLK offset (ps): ours D fall 205 at -37, D rise 330 at -10; kit D fall 505 at 131, D rise 475 at 73.
 
 **kr_hd__ipdcopcs_4** vs **sky130_fd_sc_hd__dfxtp_1**
 
@@ -101,16 +101,16 @@ Minimum D-to-Q at D-to-CLK offset (ps): ours D fall 207 at -45, D rise 304 at -2
 
 | figure | ours | kit | ours vs kit |
 |---|---|---|---|
-| min D-to-Q (worst of D rise/fall), ps | 461 | 840 | -45% (better) |
+| min D-to-Q (worst of D rise/fall), ps | 463 | 840 | -45% (better) |
 | clock-to-Q (worst of Q rise/fall), ps | 481 | 579 | -17% (better) |
-| setup (worst of D rise/fall), ps | -57 | 213 | -270 ps |
-| hold (worst of D rise/fall), ps | 198 | -58 | +256 ps |
-| clock energy / cycle, D constant (mean of 0, 1), fJ | 67.1 | 33.1 | +102% (worse) |
-| clock energy / cycle, D toggling every cycle, fJ | 115.6 | 75.3 | +54% (worse) |
-| leakage (mean of states), pW | 19346 | 149.4 | +12851% (worse) |
+| setup (worst of D rise/fall), ps | -54 | 213 | -267 ps |
+| hold (worst of D rise/fall), ps | 200 | -58 | +258 ps |
+| clock energy / cycle, D constant (mean of 0, 1), fJ | 66.6 | 33.1 | +101% (worse) |
+| clock energy / cycle, D toggling every cycle, fJ | 114.2 | 75.3 | +52% (worse) |
+| leakage (mean of states), pW | 20356 | 149.4 | +13527% (worse) |
 | area, um2 | 36.28 | 20.02 | +81% (worse) |
 
-Minimum D-to-Q at D-to-CLK offset (ps): ours D fall 317 at -45, D rise 461 at -19; kit D fall 840 at 229, D rise 770 at 154.
+Minimum D-to-Q at D-to-CLK offset (ps): ours D fall 311 at -46, D rise 463 at -20; kit D fall 840 at 229, D rise 770 at 154.
 
 **kr_hd__ipdcopcs_4** vs **sky130_fd_sc_hd__dfxtp_1**
 
