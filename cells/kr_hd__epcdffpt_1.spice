@@ -1,5 +1,5 @@
 * kr_hd__epcdffpt_1 -- ep-CDFF with the pass-transistor AND pulse scheme (seed, section 3).
-* Rising-edge triggered: Q = D, QN = !D sampled at the rising edge of CLK.  31 transistors.
+* Rising-edge triggered: Q = D, QN = !D sampled at the rising edge of CLK.  32 transistors.
 *
 * The conditional-discharge flip-flop of kr_hd__epcdff_1 with the pulse generator of
 * kr_hd__epdcopt_1:
@@ -10,12 +10,15 @@
 *   - QI set by X (pfet), cleared by DB . CLK . CKBD (DB = !D from a D inverter: X stays
 *     high both for D = 0 and for D = 1 with Q = 1, so it cannot clear QI; see
 *     kr_hd__epcdff_1).  The clear is gated by the full-swing AND inputs, not by Z.
-* P3's source is CLK (VDD in the high phase, as the seed's "pulls Z up to VDD"; ground
-* in the low phase, so Z cannot stay high into the precharge).  Unlike kr_hd__epdcopt_1
-* (source CKBD), P3 here keeps Z up after the window: X is only discharged when Q goes
-* 0 -> 1, so the ratioed fight with N7 for the rest of that high phase (about 110 fJ at
-* tt) is paid in those cycles only, and it lets the three-high stack finish pulling X down
-* (with the source on CKBD, X stalled near 0.6 V at ss and Q came too late).
+* P4 (gate CK1 = !CLK) makes N7 a transmission gate: Z reaches CKBD's level instead of
+* VDD - Vtn (added for ss -40 C 1.60 V, docs/flipflops.md "The slow-cold corner").
+* P3's source is CKBD, as in kr_hd__epdcopt_1 (it was CLK: P3 kept Z up after the window so
+* that the three-high stack could finish pulling X down with a weak Z).  With P4, CLK ->
+* P3 -> Z -> P4 -> CKBD would be a path that holds CKBD up against XMN12 once X is low:
+* at tt 125 C the window then never closed (CKBD stayed high 970 ps, a D rising 300 ps
+* after the edge was captured).  With the source on CKBD there is no such path, and Z no
+* longer needs holding (it is full CKBD level): the 110 fJ P3/N7 fight of each 0 -> 1 cycle
+* is gone too.
 * W/L in um.  nfet W >= 0.42 (smallest bin of the kit's nfet_01v8 model).
 .subckt kr_hd__epcdffpt_1 CLK D VGND VNB VPB VPWR Q QN
 *
@@ -27,11 +30,13 @@ XMN10 CK1 CLK VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XMP11 CK2 CK1 VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 XMN11 CK2 CK1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * XMP12/XMN12: delay inverter 3, CK2 -> CKBD; drives the AND (N6 gate, N7 and P3
-* sources) and the clear nfet MN5d.  L = 0.5 sets the window to about 145 ps at tt
-* (100 ps ff, 230 ps ss): a pulse that only reaches VDD - Vtn needs that long to pull X
-* through three series nfets past P3's turn-on (0.35 failed at ss and at -40 C).
+* sources) and the clear nfet MN5d.  XMN12 L = 0.65 (was 0.5) sets the window to about
+* 170 ps at tt (120 ps ff, 220 ps ss -40 C, 260 ps ss 125 C).  At ss -40 C the 0.5 window
+* (205 ps with P4) captured nominally but the 20 % cut run (133 ps) left Q at 1.07 V 600 ps
+* after E3; 0.65 passes it (140 ps).  The three-inverter window is nearly flat over
+* temperature; the hold at ss 125 C still passes the bench's 300 ps test.
 XMP12 CKBD CK2 VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
-XMN12 CKBD CK2 VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
+XMN12 CKBD CK2 VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.65
 *
 * ---- pulse generator: pass-transistor AND and conditional enhancement ----
 * XMN6: AND half 1: gate CKBD passes CLK to Z.  While CLK is low (CKBD high) it holds Z
@@ -40,9 +45,18 @@ XMN6 Z CKBD CLK VNB sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
 * XMN7: AND half 2: gate CLK passes CKBD to Z.  During the window it passes CKBD's high;
 * when CKBD falls it pulls Z back to ground (ends the pulse).
 XMN7 Z CLK CKBD VNB sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
-* XMP3: conditional enhancement: on once X has fallen by |Vtp|, lifts Z from VDD - Vtn
-* to CLK = VDD and holds it there for the rest of the high phase (see the header).
-XMP3 Z X CLK VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
+* XMP3: conditional enhancement: on once X has fallen by |Vtp|, lifts Z to the CKBD
+* level; source CKBD since P4 was added (see the header), so it cannot hold Z after the
+* window and has no path to a supply.
+XMP3 Z X CKBD VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
+* XMP4: pfet half of a transmission gate with N7 (gate CK1 = !CLK, passes CKBD to Z).
+* Added for the slow-cold corner: at ss -40 C 1.60 V the nfet threshold with body effect
+* is about 1.0 V, so N6/N7 alone lift Z only to about 0.95 V and the three-high stack
+* never pulled X below the 0.8 V that P3, XMP2 and the keeper inverter need there
+* (|Vtp| 0.8-1.0 V): a 1 was never captured.  With P4, Z follows CKBD while CLK is high
+* (peak 1.3-1.4 V at ss -40 C).  Off in the low phase (CK1 high): N6 alone holds Z at 0.
+* Minimum width: CK1 is also the first stage of the chain.
+XMP4 Z CK1 CKBD VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 *
 * ---- stage 1: dynamic node X ----
 * XMP1: precharges X to VPWR while CLK is low.

@@ -1,6 +1,6 @@
 * kr_hd__epdcopt_1 -- ep-DCO with the pass-transistor AND pulse scheme (seed, section 3:
 * the explicit flip-flops with the pulse control scheme of Hwang, Lin, Sheu 2012).
-* Rising-edge triggered: Q = D sampled at the rising edge of CLK.  25 transistors.
+* Rising-edge triggered: Q = D sampled at the rising edge of CLK.  26 transistors.
 *
 * Differences from kr_hd__epdco_1:
 *   - the NAND2 + inverter of the pulse generator become a two-nfet pass-transistor AND
@@ -11,7 +11,9 @@
 *     pass transistor cannot pass a proper 1);
 *   - a weak-high Z cannot turn a pfet off, so Z only drives nfets: X is precharged by
 *     CLK (low phase) instead of by the pulse, and the stage-2 pull-down is gated by CLK
-*     (X is held by its keeper for the rest of the high phase, so stage 2 may use it).
+*     (X is held by its keeper for the rest of the high phase, so stage 2 may use it);
+*   - P4 (gate CK1 = !CLK) makes N7 a transmission gate, so Z reaches CKBD's level
+*     instead of VDD - Vtn: added for ss -40 C (docs/flipflops.md, "The slow-cold corner").
 *   The discharge path stays two nfets (D, Z), as the seed notes for the explicit FFs.
 * P3's source is CKBD, not VPWR: see docs/flipflops.md (with VPWR, P3 fights N7/I3 for
 * the whole high phase whenever a 1 is held, or keeps Z high into the low phase).
@@ -25,11 +27,14 @@ XMN10 CK1 CLK VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * XMP11/XMN11: delay inverter 2, CK1 -> CK2.
 XMP11 CK2 CK1 VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 XMN11 CK2 CK1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-* XMP12/XMN12: delay inverter 3, CK2 -> CKBD; drives the AND (N6 gate, N7 and P3
-* sources).  L = 0.5 sets the window to about 120 ps at tt (85 ps ff, 180 ps ss): a pulse
-* that only reaches VDD - Vtn needs it to pull X past P3's turn-on (0.25 failed at ss).
+* XMP12/XMN12: delay inverter 3, CK2 -> CKBD; drives the AND (N6 gate, N7, P3 and P4
+* sources).  XMN12 L = 0.8 (was 0.5) sets the window (CLK rise to CKBD fall) to about
+* 155 ps at tt (110 ff, 205 ss -40 C, 235 ss 125 C).  At ss -40 C 1.60 V the 0.5 window
+* (175 ps with P4) captured nominally but not with the bench's 20 % cut (window 124 ps):
+* X fell to 0.26 V and crept back.  The three-inverter window is nearly flat over
+* temperature, and the hold at ss 125 C (161 ps before) had the slack to lengthen it.
 XMP12 CKBD CK2 VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
-XMN12 CKBD CK2 VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
+XMN12 CKBD CK2 VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.8
 *
 * ---- pulse generator: pass-transistor AND and conditional enhancement ----
 * XMN6: AND half 1: gate CKBD passes CLK to Z.  While CLK is low (CKBD high) it holds Z
@@ -41,6 +46,16 @@ XMN7 Z CLK CKBD VNB sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
 * XMP3: conditional enhancement: on once X has fallen by |Vtp|, lifts Z to the full
 * CKBD level (about VDD during the window); no path to a supply, so no static current.
 XMP3 Z X CKBD VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
+* XMP4: pfet half of a transmission gate with N7 (gate CK1 = !CLK, passes CKBD to Z).
+* Added for the slow-cold corner: at ss -40 C 1.60 V the nfet threshold with body effect
+* is about 1.0 V, so N6/N7 alone lift Z only to 1.0 V (N3 overdrive ~0.15 V); X stopped
+* at 0.70 V when the window closed, above the 0.8 V-below-VDD that P3, XMP2 and the
+* keeper inverter need (|Vtp| ~0.8-1.0 V there), and was never captured.  With P4 Z
+* follows CKBD while CLK is high (peak 1.2-1.4 V at ss -40 C, set by CKBD, which is
+* falling by then).  P4 is off in the low phase (CK1 high), so N6 alone holds Z at 0 and
+* no path to a supply is added; after the window N7 takes Z fully to 0 (P4 only to
+* |Vtp|, but that leaves N3 off).  Minimum width: CK1 is also the chain's first stage.
+XMP4 Z CK1 CKBD VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 *
 * ---- stage 1: dynamic node X ----
 * XMP1: precharges X to VPWR while CLK is low.
@@ -61,8 +76,10 @@ XMK1 X XB VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1.0
 XMN6k X XB VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=1.0
 *
 * ---- stage 2: output node QI ----
-* XMP2: pulls QI up while X is low (captures a 1).
-XMP2 QI X VPWR VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
+* XMP2: pulls QI up while X is low (captures a 1).  1.5 um, two fingers (was 1.0): at ss
+* -40 C |Vtp| is near 1 V, so with X at 0.2-0.3 V a 1.0 um XMP2 raised QI against XMN8
+* too slowly (Q 1.2 V 600 ps after the edge in the 20 % cut run).
+XMP2 QI X VPWR VPB sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=2
 * XMN4: pull-down from X: on when X stayed high (captures a 0).
 XMN4 QI X n3 VNB sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
 * XMN5c: clock transistor of the pull-down: off while CLK is low, when X is precharged

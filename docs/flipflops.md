@@ -133,14 +133,18 @@ only reaches VDD - Vtn:
   needed: with the source on CKBD the three-high stack left X near 0.6 V at ss when Z
   collapsed, and Q reached 90 % later than 600 ps after the edge as soon as the pulse was
   shortened by 5 %.  With the source on CLK, Z still cannot stay high into the low phase.
+  **Superseded** for the ss -40 C fix: with P4 (transmission gate, Z at CKBD's level) the
+  ep-CDFF-PT's P3 is on CKBD too (P3 on CLK plus P4 held CKBD up: see "The slow-cold corner").
 The discharge path stays two nfets (D, Z) for the DCO -- the seed's remark that explicit
 cells gain nothing in stack height holds -- and three (D, QB, Z) for the CDFF.
-Counts: ep-DCO-PT = 28 - 4 (NAND2) - 2 (pulse inverter) + 2 (N6, N7) + 1 (P3) = 25; the seed
+Counts: ep-DCO-PT = 28 - 4 (NAND2) - 2 (pulse inverter) + 2 (N6, N7) + 1 (P3) = 25, + 1 (P4,
+the pfet that makes N7 a transmission gate, added for ss -40 C: "The slow-cold corner") = 26;
+ep-CDFF-PT likewise 31 + 1 = 32.  The seed
 says 23 and does not say which two devices it saves (its 28 -> 23 and 30 -> 25 are both -5,
 ours are -3 and -2: the CDFF-PT also gains the clear's third nfet, +1).  23 would follow if the
 chain were shortened to one inverter (-4) and something else added (+2), but the text only
 says the chain sets the pulse width in the explicit cells, so we kept it.  ep-CDFF-PT = 33 -
-6 + 3 + 1 = 31; vs the seed's 25: the 2 of the ep-DCO-PT, the D inverter (2), the QN buffer
+6 + 3 + 1 = 31 (32 with P4); vs the seed's 25: the 2 of the ep-DCO-PT, the D inverter (2), the QN buffer
 (2), the clear's third nfet (1), minus the seed's unidentified CDFF device (1) = +6.
 
 ## Bench
@@ -197,7 +201,8 @@ of nine failed there:
 |---|---|---|---|---|
 | epdco_1, epcdff_1 | pass | - | none | pass |
 | ipdco_1, ipdco_2 | FAIL: D = 0 arriving 50 ps before E6 not captured (Q stayed 1; then Q fell at E7, the "glitch at repeat edge E7") | X not precharged (below) | XMP1 W 0.65 -> 1.0 | pass, nominal and 20 % cut |
-| epdcopt_1, epcdffpt_1, ipdcopcs_1/_2/_4 | FAIL: a 1 is never captured | Z pulse too weak and too short, P3 never turns on (below) | none found by sizing: **still failing, see below** | FAIL |
+| epdcopt_1, epcdffpt_1 | FAIL: a 1 is never captured | Z pulse too weak, P3 never turns on (below) | P4 (transmission gate on N7), window +; see "The fix of the explicit pass-transistor cells" | pass, nominal and 20 % cut |
+| ipdcopcs_1/_2/_4 | FAIL: a 1 is never captured | Z pulse too weak and too short, P3 never turns on (below) | none yet: **still failing, see below** | FAIL |
 
 **ip-DCO (node X, devices MP1 against the keeper nfet XMN6).**  After a 1 is captured X is
 held low by XMN6 (0.42/1.0, gate XB high).  When CLK falls, MP1 must lift X past the trip
@@ -211,6 +216,62 @@ Q fell -- the reported "glitch at repeat edge E7".  MP1 = 1.0 um (the widest sin
 the p band, no added column) gives 74 uA: X is precharged 350 ps after CLK falls at ss
 -40 C.  Cost: +0.35 um of gate on CLK (about 0.3 fF).  The layout of `kr_hd__ipdco_2` stays
 13.34 um and signs off (DRC/LVS).
+
+### The fix of the explicit pass-transistor cells (`epdcopt_1`, `epcdffpt_1`)
+
+Confirmed first (waveforms at ss -40 C, E1): the window is long enough (189 / 216 ps) but
+Z does not rise above 0.84 V until CKBD is coupled above VDD, peaks at 1.01 / 0.94 V (the
+nfet threshold *with body effect* at Vsb ~ 1 V is about 1.0 V there), X falls from 1.56 to
+0.8 V in the 100 ps where Z is near 1 V and stops at 0.70-0.75 V when the window closes.
+The keeper inverter does not switch at that level: XB stays below 0.1 V, because every pfet
+that should react to a low X (P3, XMP2, XMP5) needs X below VDD - |Vtp| and |Vtp| is 0.8-1.0
+V at ss -40 C.  Nothing can be sized into a pfet to move that trip; X must get lower.
+
+Change (both cells): **XMP4, a pfet from CKBD to Z with its gate on CK1 = !CLK**, i.e. N7
+becomes a transmission gate.  CK1 exists already (the first chain inverter), so the device
+is the only addition.  P4 is off in the low phase (CK1 high), so N6 alone holds Z at 0 and no
+path from a supply to Z is added; after the window N7 takes Z to 0 (P4 alone would stop at
+|Vtp|, with N3 already off).  Z then follows CKBD while CLK is high: peak 1.22-1.36 V at ss
+-40 C.  It is not VDD because CKBD is already falling when CK1 has fallen (the window is the
+chain's delay); that is enough: X reaches 0.15-0.25 V.  Cost: 0.42 um of pfet gate on CK1,
+no CLK pin load.  N6/N7 still generate Z and P3 still enhances it when X falls.
+Plus, per cell:
+* epdcopt_1: XMN12 L 0.5 -> 0.8 (window 175 -> 205 ps at ss -40 C): with the 20 % cut
+  (124 ps) X reached 0.26 V and QI stalled; and XMP2 1.0 -> 1.5 um (two fingers): with X at
+  0.2-0.3 V and |Vtp| near 1 V the 1.0 um pull-up raised QI too slowly (Q 1.2 V 600 ps after
+  E3 in the cut run).  The three-inverter window is flat in temperature (205 / 235 ps at ss
+  -40 / ss 125 C) and the ss 125 C hold had slack (161 ps measured before, bench 300 ps).
+* epcdffpt_1: XMN12 L 0.5 -> 0.65 (the cut run at ss -40 C left Q at 1.07 V after E3) and
+  **P3's source CLK -> CKBD**: with P4, CLK -> P3 -> Z -> P4 -> CKBD is a path that holds
+  CKBD up against XMN12 once X is low; at tt 125 C the window never closed (CKBD high for
+  970 ps) and a D rising 300 ps after the edge was captured.  P3 on CLK was needed to hold a
+  weak Z for the three-high stack; a CKBD-level Z does not need it, and the 110 fJ P3/N7 fight
+  of each 0 -> 1 cycle is gone with it.
+
+Six corners after the change (`KR_ALL_CORNERS=1 pytest tests/test_prelayout.py`: nominal
+and 20 % cut, every check); window = CLK rise to CKBD fall at the 1-capture / 0-capture
+edge (ps), "cut" = the window of the 20 % run:
+
+| cell | corner | tcq LH/HL | window @1/@0 | cut window | Z peak @1/@0 (V) | result |
+|---|---|---|---|---|---|---|
+| epdcopt_1 | tt | 209/165 | 154/159 | 103 | 1.41/1.61 | pass |
+| epdcopt_1 | ss | 304/246 | 233/243 | 147 | 1.27/1.42 | pass |
+| epdcopt_1 | ff | 161/117 | 110/113 | 78 | 1.50/1.75 | pass |
+| epdcopt_1 | tt_m40 | 213/159 | 141/146 | 97 | 1.38/1.58 | pass |
+| epdcopt_1 | tt_125 | 206/175 | 173/181 | 118 | 1.43/1.64 | pass |
+| epdcopt_1 | ss_m40 | 350/256 | 203/214 | 135 | 1.23/1.36 | pass |
+| epcdffpt_1 | tt | 233/173 | 166/172 | 115 | 1.50/1.64 | pass |
+| epcdffpt_1 | ss | 346/268 | 252/264 | 169 | 1.34/1.44 | pass |
+| epcdffpt_1 | ff | 180/129 | 118/122 | 86 | 1.62/1.79 | pass |
+| epcdffpt_1 | tt_m40 | 233/166 | 153/158 | 105 | 1.48/1.62 | pass |
+| epcdffpt_1 | tt_125 | 234/184 | 187/197 | 134 | 1.52/1.67 | pass |
+| epcdffpt_1 | ss_m40 | 372/268 | 217/227 | 144 | 1.29/1.39 | pass |
+
+The per-corner tables under "Results" are from before this change for these two cells.
+Counts: epdcopt_1 25 -> 26, epcdffpt_1 31 -> 32 (P4).  Layout and lib/ views of both are
+not regenerated here.
+
+### The ip-DCO-PCS: still failing, what was measured for a fix
 
 **Pass-transistor cells (node Z, devices N6/N7 -> N3, P3, keeper I2/XMK1).**  Z is a pass-
 transistor high: at ss -40 C it peaks at 1.01-1.08 V (nfet threshold 0.84 V there, so N3 has
@@ -250,6 +311,23 @@ of the ep-DCO, which passes) or a delay element that does not speed up when cold
 cells therefore **fail** `tests/test_prelayout.py` at `ss_m40` -- on purpose, visibly; no
 check was loosened.  `kr_hd__ipdcopcs_4` is in `cells/LIBRARY` and fails there too (as `make
 corners` already said for `ss_n40C_1v60`).
+
+Measured for the PCS since (not a fix yet; all with MP1 = 1.0; ss -40 / ss 125 C):
+* the window the PCS needs: XMN10 L = 5 (226 ps at ss -40 C) passes ss -40 C, L = 2.0 (214
+  ps at the 0-capture at ss 125 C) already fails the ss 125 C hold: the window must be
+  >= ~220 ps cold and <= ~190 ps hot, while a CLK-driven inverter gives 0.54x cold;
+* a Z-gated nfet from CKBD to ground in parallel with XMN10 compensates temperature as
+  derived (gate at VDD - Vtn: overdrive ~0.2 V cold, ~0.7 V hot): L 1.0 with XMN10 L 5 gave
+  154 / 149 ps, but only a 5 um XMN10 gives the cold length (width); with XMN10's gate on Z
+  alone CKBD and Z fall together (N7) and Z's peak collapses to 1.0 V: FAIL at 4 corners;
+* a replica level (CLK through an nfet gated by VPWR, VDD - Vtn with body effect) is 0.6 V
+  at ss -40 C, below Vtn: the window never closes;
+* the transmission gate of the explicit cells needs !CLK, which the PCS does not have: with
+  an added minimum inverter CLK -> CKB and XMP4 (Z, gate CKB, source CKBD), +3 devices, ss
+  -40 C nominal passes (window 80 ps, Z 1.22 V, tcq 439 ps) but the 20 % cut (71 ps) fails,
+  and ss 125 C is at its hold limit (192 ps at the 0-capture): it needs the temperature-
+  compensated window as well.  This is the direction left: +3 (TG) + 1 (Z-gated pull-down),
+  with XMN10 shortened to pay for the width of ipdcopcs_4.
 
 ## Results
 
