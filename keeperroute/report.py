@@ -30,6 +30,10 @@ WHY = {
                       "1.00 um pfets and the 1.00 um output pfet do not share a diffusion "
                       "run with the narrower nfets column for column, so the placement "
                       "needs a stepped diffusion and the router local widening.",
+    "kr_hd__isolatch_1": "Two sites wider than the kit's input isolation latch (13 against "
+                         "11 sites), 14 devices: an enable inverter, two clocked inverters "
+                         "(input and feedback) with their enable devices next to the storage "
+                         "node N, the loop inverter and the output inverter.",
 }
 FLOP_WHY = ("{ratio:.1f}x the kit's master-slave flip-flop: many devices are not in "
             "complementary pairs (keepers, the clocked stack, pass gates), which costs "

@@ -166,3 +166,74 @@ def test_d_clk_swap_caught_by_functional_check(netlists, cell):
     ok, text = verify.functional(cell, TYPICAL, bad, LIB / "verilog" / "kr_hd.v", work)
     assert not ok, f"{cell}: D and CLK swapped and the functional check passed\n{text}"
     TABLE.append(("D and CLK swapped", cell, "ngspice vs Verilog (functional)"))
+
+
+LATCHES = [c for c in CELLS if read_cell_info(c).latch]
+
+
+@pytest.mark.parametrize("k", CI_CORNERS)
+@pytest.mark.parametrize("cell", LATCHES)
+def test_latch_in_liberty_and_verilog(cell, k):
+    """A latch carries a latch group (enable, data_in), the data -> output arc while
+    transparent, the enable's opening-edge arc, setup / hold to the closing edge and the
+    transparent pulse width; its Verilog model checks them on the closing edge."""
+    import re
+    from keeperroute.char.liberty import _group, cell_body
+    info = read_cell_info(cell)
+    en, on = info.enable, info.enable_on
+    blk = cell_body(_lib(k).read_text(), cell)
+    data = info.outputs[0].expr.fmt("liberty")
+    assert re.search(r'latch \("IQ","IQ_N"\) \{\s*data_in : "' + re.escape(data) + r'";\s*'
+                     r'enable : "' + (en if on else "!" + en) + '";', blk), cell
+    close = "falling" if on else "rising"
+    for p in info.inputs:
+        pin = _group(blk, rf'pin\s*\(\s*"{p}"\s*\)')
+        for kind in ("setup", "hold"):
+            assert f'timing_type : "{kind}_{close}";' in pin, (cell, p, kind)
+    out = _group(blk, rf'pin\s*\(\s*"{info.outputs[0].pin}"\s*\)')
+    assert 'timing_type : "combinational";' in out and f'when : "{en if on else "!" + en}";' in out
+    assert f'timing_type : "{"rising" if on else "falling"}_edge";' in out
+    assert 'timing_type : "min_pulse_width";' in _group(blk, rf'pin\s*\(\s*"{en}"\s*\)')
+    vlog = (LIB / "verilog" / "kr_hd.v").read_text()
+    mod = vlog[vlog.index(f"module {cell} ("):]
+    mod = mod[:mod.index("endmodule")]
+    edge = "negedge" if on else "posedge"
+    assert f"$setup({info.inputs[0]}, {edge} {en}," in mod and f"$hold({edge} {en}," in mod
+    assert "notifier" in mod
+
+
+def test_bad_latch_annotation_is_refused(tmp_path):
+    from keeperroute.char.cellinfo import read_cell
+    src = (ROOT / "cells" / "kr_hd__isolatch_1.toml").read_text()
+    bad = {
+        "clamp": src.replace('clamp = "hold"', 'clamp = "0"'),          # a latch, not a clamp
+        "polarity": src.replace('active = "low"', 'active = "high"'),   # holds at SLEEP_B = 1?
+        "own output": src.replace('"X = SLEEP_B ? A : X', '"X = SLEEP_B ? A : A'),
+    }
+    for what, text in bad.items():
+        (tmp_path / "kr_hd__isolatch_1.toml").write_text(text)
+        with pytest.raises(ValueError):
+            read_cell("kr_hd__isolatch_1", tmp_path)
+    info = read_cell("kr_hd__isolatch_1")
+    assert info.latch and info.enable == "SLEEP_B" and info.enable_on == 1
+    assert info.inputs == ["A"] and info.all_inputs == ["A", "SLEEP_B"]
+
+
+@pytest.mark.parametrize("cell", LATCHES)
+def test_latch_functional_check_sees_the_hold_phase(netlists, cell):
+    """The latch's vectors really test holding: a Verilog model that passes the data
+    straight through (no storage) fails the functional check."""
+    info = read_cell_info(cell)
+    vlog = (LIB / "verilog" / "kr_hd.v").read_text()
+    a = vlog.index(f"module {cell} (")
+    b = vlog.index("endmodule", a)
+    body = vlog[a:b]
+    o = info.outputs[0].pin
+    body = body.replace(f"assign {o} = pwr_ok ? iq_{o} : 1'bx;",
+                        f"assign {o} = pwr_ok ? ({info.outputs[0].expr.fmt('verilog')}) : 1'bx;")
+    work = WORK / "latchthrough" / cell
+    work.mkdir(parents=True, exist_ok=True)
+    bad = work / "kr_hd.v"
+    bad.write_text(vlog[:a] + body + vlog[b:])
+    ok, text = verify.functional(cell, TYPICAL, netlists[cell], bad, work)
+    assert not ok, f"{cell}: a model without storage passed the functional check\n{text}"

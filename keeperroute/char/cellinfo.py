@@ -3,6 +3,11 @@
 The annotation's ``function`` is Verilog-like: ``Y = !A``, ``X = A & B``, ``Q = D @ posedge
 CLK`` (several outputs separated by ``;``; anything after ``//`` is a comment). Operators:
 ``!``/``~`` (not), ``&``, ``^``, ``|`` (Verilog precedence), parentheses, ``0``/``1``.
+
+A level-sensitive latch is written ``X = EN ? D : X`` (transparent while EN = 1, X = D;
+holding while EN = 0) or ``X = !EN ? D : X`` (transparent while EN = 0).  EN must be an
+input pin of ``pins.inputs``; it becomes the output's ``enable`` and leaves ``inputs`` (the
+data inputs), as a flip-flop's clock does.
 """
 from __future__ import annotations
 
@@ -153,6 +158,8 @@ class Output:
     expr: Expr
     edge: str | None = None        # 'posedge' / 'negedge' for a flip-flop output
     clock: str | None = None
+    enable: str | None = None      # a latch output: its enable pin
+    enable_high: bool = True       # transparent while the enable is 1 (else while 0)
 
 
 @dataclass
@@ -168,6 +175,7 @@ class CellInfo:
     pin_domain: dict[str, str] = field(default_factory=dict)  # signal pin -> power pin
     function_text: str = ""
     isolation: dict[str, str] | None = None   # {enable, active ('low'|'high'), clamp} or None
+    enable: str | None = None      # a latch's enable pin (not in ``inputs``)
 
     @property
     def isolation_note(self) -> str:
@@ -183,7 +191,18 @@ class CellInfo:
 
     @property
     def sequential(self) -> bool:
+        """An edge-triggered cell (flip-flop); a latch is not (see ``latch``)."""
         return any(o.edge for o in self.outputs)
+
+    @property
+    def latch(self) -> bool:
+        """A level-sensitive latch (an output with an ``enable``)."""
+        return any(o.enable for o in self.outputs)
+
+    @property
+    def enable_on(self) -> int:
+        """Level of a latch's enable at which it is transparent."""
+        return 1 if all(o.enable_high for o in self.outputs if o.enable) else 0
 
     @property
     def drive(self) -> int:
@@ -199,7 +218,8 @@ class CellInfo:
 
     @property
     def all_inputs(self) -> list[str]:
-        return self.inputs + ([self.clock] if self.clock else [])
+        return self.inputs + ([self.clock] if self.clock else []) \
+            + ([self.enable] if self.enable else [])
 
     @property
     def power_pins(self) -> list[str]:
@@ -263,10 +283,29 @@ def read_cell(name: str, cells_dir: Path = CELLS_DIR) -> CellInfo:
     outs_declared = list(pins.get("outputs", []))
     text = cell.get("function", "").split("//", 1)[0].strip()
     outputs: list[Output] = []
+    enable = None
     for part in [s.strip() for s in text.split(";") if s.strip()]:
         if "=" not in part:
             raise ValueError(f"{path}: function {part!r} has no '='")
         lhs, rhs = (s.strip() for s in part.split("=", 1))
+        m = re.match(r"^([!~]?)\s*([A-Za-z_][A-Za-z0-9_]*)\s*\?(.*):\s*([A-Za-z_][A-Za-z0-9_]*)\s*$",
+                     rhs)
+        if m:
+            # a latch: X = EN ? D : X
+            if m.group(4) != lhs:
+                raise ValueError(f"{path}: latch {part!r} must hold its own output "
+                                 f"({lhs} = EN ? D : {lhs})")
+            en = m.group(2)
+            if en not in inputs or (enable is not None and en != enable) or clock:
+                raise ValueError(f"{path}: latch enable {en} must be an input pin (one enable, "
+                                 f"no clock)")
+            enable = en
+            expr = parse_expr(m.group(3))
+            for v in expr.vars():
+                if v not in inputs or v == en:
+                    raise ValueError(f"{path}: latch data uses {v}, not a data input")
+            outputs.append(Output(lhs, expr, enable=en, enable_high=not m.group(1)))
+            continue
         edge = clk = None
         m = re.match(r"^(.*)@\s*(posedge|negedge)\s+([A-Za-z_][A-Za-z0-9_]*)\s*$", rhs)
         if m:
@@ -282,6 +321,10 @@ def read_cell(name: str, cells_dir: Path = CELLS_DIR) -> CellInfo:
         raise ValueError(f"{path}: function defines {[o.pin for o in outputs]}, "
                          f"pins.outputs is {outs_declared}")
     outputs.sort(key=lambda o: outs_declared.index(o.pin))
+    if enable:
+        if any(not o.enable for o in outputs):
+            raise ValueError(f"{path}: a latch cell must have latch outputs only")
+        inputs = [p for p in inputs if p != enable]
     supplies: dict[str, str] = {}
     wells: dict[str, str] = {}
     for dname, d in data.get("domains", {}).items():
@@ -294,12 +337,18 @@ def read_cell(name: str, cells_dir: Path = CELLS_DIR) -> CellInfo:
             pin_domain[net] = nd["domain"]
     iso = cell.get("isolation")
     if iso is not None:
-        if not {"enable", "active", "clamp"} <= set(iso) or iso["enable"] not in inputs \
+        if not {"enable", "active", "clamp"} <= set(iso) or iso["enable"] not in inputs + [enable] \
                 or iso["active"] not in ("low", "high") or iso["clamp"] not in ("0", "1", "hold"):
             raise ValueError(f"{path}: isolation must be {{enable = <input pin>, active = "
                              f"'low'|'high', clamp = '0'|'1'|'hold'}}, got {iso!r}")
         iso = dict(iso)
-    return CellInfo(name, inputs, outputs, clock, supplies, wells, pin_domain, text, iso)
+        hold_ok = enable == iso["enable"] and all(
+            o.enable_high == (iso["active"] == "low") for o in outputs)
+        if (iso["clamp"] == "hold") != bool(enable and hold_ok):
+            raise ValueError(f"{path}: isolation clamp 'hold' goes with a latch whose enable is "
+                             f"the isolation enable, transparent while isolation is off, got "
+                             f"{iso!r} and function {text!r}")
+    return CellInfo(name, inputs, outputs, clock, supplies, wells, pin_domain, text, iso, enable)
 
 
 def subckt_ports(netlist: Path, name: str) -> list[str]:

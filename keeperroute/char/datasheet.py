@@ -61,6 +61,20 @@ def truth_table(info: CellInfo) -> list[str]:
         L.append("| 0, 1 or falling | " + " | ".join("x" for _ in info.inputs) + " | "
                  + " | ".join(f"{o} (held)" for o in outs) + " |")
         return L
+    if info.latch:
+        en, on = info.enable, info.enable_on
+        hdr = [en] + info.inputs + outs
+        L = ["| " + " | ".join(hdr) + " |", "|" + "---|" * len(hdr)]
+        for bits in itertools.product((0, 1), repeat=len(info.inputs)):
+            env = dict(zip(info.inputs, bits))
+            L.append(f"| {on} (transparent) | " + " | ".join(str(b) for b in bits) + " | "
+                     + " | ".join(str(o.expr.eval(env)) for o in info.outputs) + " |")
+        L.append(f"| {on} -> {1 - on} (closing edge) | " + " | ".join("x" for _ in info.inputs)
+                 + " | " + " | ".join(f"{o} latched (the value before the edge)"
+                                      for o in outs) + " |")
+        L.append(f"| {1 - on} (holding) | " + " | ".join("x" for _ in info.inputs) + " | "
+                 + " | ".join(f"{o} (held)" for o in outs) + " |")
+        return L
     hdr = info.inputs + outs
     L = ["| " + " | ".join(hdr) + " |", "|" + "---|" * len(hdr)]
     for bits in itertools.product((0, 1), repeat=len(info.inputs)):
@@ -114,6 +128,33 @@ def figures(info: CellInfo, r: dict) -> list[tuple[str, str]]:
         for ip in [x for x in r["input_power"] if x["pin"] != clk]:
             e = sum(_interp1(ip["slews"], ip[d], CONV_SLEW) for d in ("rise", "fall"))
             rows.append((f"energy per {ip['pin']} toggle pair, {clk} low (fJ)", _fj(e)))
+    elif info.latch:
+        en, on = info.enable, info.enable_on
+        for a in r["arcs"]:
+            how = (f"while transparent ({en} = {on})" if a["type"] == "combinational"
+                   else f"from {en} {'rising' if on else 'falling'}")
+            rows += [(f"{a['related']} -> {a['pin']} {how} rise / fall (ps)",
+                      f"{_ps(_at(r, a, 'cell_rise'))} / {_ps(_at(r, a, 'cell_fall'))}"),
+                     (f"{a['pin']} transition rise / fall (ps)",
+                      f"{_ps(_at(r, a, 'rise_transition'))} / {_ps(_at(r, a, 'fall_transition'))}")]
+        for c in r["constraints"]:
+            v = {d: interp2(c["clk_slews"], c["data_slews"], c[d], CONV_SLEW, CONV_SLEW)
+                 for d in ("rise", "fall")}
+            kind, edge = c["type"].split("_")
+            rows.append((f"{kind} {c['pin']} rising / falling to {en} {edge} (ps)",
+                         f"{_ps(v['rise'])} / {_ps(v['fall'])}"))
+        m = r["mpw"]
+        rows.append((f"minimum pulse width {en} {m['level']} (ps)",
+                     _ps(_interp1(m["slews"], m["rise"] if on else m["fall"], CONV_SLEW))))
+        for ip in [x for x in r["input_power"] if x["pin"] == en]:
+            e = sum(_interp1(ip["slews"], ip[d], CONV_SLEW) for d in ("rise", "fall"))
+            rows.append((f"energy per {en} cycle, {_when_text(ip['when'])} (fJ)", _fj(e)))
+        for ip in [x for x in r["input_power"] if x["pin"] != en]:
+            e = sum(_interp1(ip["slews"], ip[d], CONV_SLEW) for d in ("rise", "fall"))
+            rows.append((f"energy per {ip['pin']} toggle pair, holding (fJ)", _fj(e)))
+        for a in r["arcs"]:
+            rows.append((f"internal energy {a['related']} -> {a['pin']} rise / fall (fJ)",
+                         f"{_fj(_at(r, a, 'rise_power'))} / {_fj(_at(r, a, 'fall_power'))}"))
     else:
         for a in r["arcs"]:
             rows += [(f"{a['related']} -> {a['pin']} rise / fall (ps)",
@@ -159,7 +200,9 @@ def write_datasheet(cell: str, results: dict[str, dict], area: float, png: Path,
         for k in CI_CORNERS:
             pc = results[k]["pins"][p]
             caps.append(f"{_ff(0.5 * (pc['cap_rise'] + pc['cap_fall']))}")
-        kind = "input (clock)" if p == info.clock else "input"
+        kind = ("input (clock)" if p == info.clock else
+                f"input (latch enable, transparent at {info.enable_on})" if p == info.enable
+                else "input")
         L.append(f"| {p} | {kind} | " + " | ".join(caps)
                  + f" | {info.related_power(p)} / {info.primary_ground} |")
     for o in info.outputs:

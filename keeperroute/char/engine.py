@@ -29,6 +29,9 @@ Conditions (see also docs/characterisation.md):
   (1 + PUSHOUT) x the reference clock-to-output delay (the same edge with ample setup and
   hold, same clock slew and load; the kit's ``violation_delay_degrade_pct`` of 10), never
   crosses back before the end of the test, and ends within 10 % of its rail.
+* A level-sensitive latch (``char_latch``, section "latch"): data-to-output while
+  transparent, enable-to-output from the opening edge, setup / hold of the data to the
+  closing edge and the minimum transparent pulse, with the criteria stated there.
 """
 from __future__ import annotations
 
@@ -442,10 +445,14 @@ class Search:
     can_extend: bool
     result: float | None = None
     note: str = ""
+    check: Callable[["Job", "Search", dict], bool] | None = None   # another criterion
 
 
 def passes(job: Job, s: Search, res: dict) -> bool:
-    """The pass / fail criterion of setup, hold and pulse width (see module doc)."""
+    """The pass / fail criterion of setup, hold and pulse width (see module doc); a search
+    with its own ``check`` (a latch's hold) uses that instead."""
+    if s.check is not None:
+        return s.check(job, s, res)
     d, after, fin = res.get("d"), res.get("after"), res.get("fin")
     if d is None or after is None or fin is None:
         return False
@@ -790,6 +797,385 @@ def char_sequential(job: Job, pool: Pool) -> dict:
             "notes": notes}
 
 
+# ----------------------------------------------------------------------------- latch
+# A level-sensitive latch (``X = EN ? D : X``; cellinfo ``latch``).  Arcs: data -> output
+# while transparent (combinational, ``when`` EN), EN's opening edge -> output (rising_edge for
+# an enable that is transparent at 1); setup and hold of the data to EN's closing edge
+# (setup_falling / hold_falling), found by bisection on these criteria:
+#
+# * setup (``passes``, as for a flip-flop): the data changes x before the closing edge's
+#   50 % point; the output must cross 50 % toward the new value no later than
+#   (1 + PUSHOUT) x the reference data-to-output delay after the data's 50 % point (the
+#   same data edge and load with the latch wide open), never cross back before the end of
+#   the test (1 ns after the closing edge has ended), and end within 10 % of its rail;
+# * hold (``latch_hold_passes``): the data changes x after the closing edge's 50 % point;
+#   the output, holding the value from before the change, must never move more than 10 %
+#   of VDD from that rail from the start of the closing edge to the end of the test, and
+#   end within 10 % of it;
+# * minimum pulse width of EN at its transparent level (the opening pulse that must let a
+#   new value through): the output must cross 50 % toward the new value no later than
+#   (1 + PUSHOUT) x the reference EN-to-output delay after the opening edge's 50 % point,
+#   then hold it as above.  (A pulse at the holding level needs no minimum: the latch
+#   holds however short it is, so only the transparent level is constrained.)
+HOLD_DEV = 0.10
+"""Largest excursion of a held latch output (fraction of VDD) in the hold criterion."""
+
+
+def _level(vdd: float, start: int, edges: list[tuple[float, int, float]]) -> list:
+    """PWL of a pin from level ``start``: (t_mid, new level, full ramp)."""
+    return spice.pwl_points(start * vdd, [(t, v * vdd, r) for t, v, r in edges])
+
+
+def latch_data_envs(job: Job, out, pin: str) -> list[tuple[dict[str, int], str]]:
+    """_comb_envs with the enable at its transparent level."""
+    en, on = job.info.enable, job.info.enable_on
+    return [({**env, en: on}, sense) for env, sense in _comb_envs(job.info, out, pin)]
+
+
+def latch_en_copy(job: Job, out, slew: float, load: float, tag: str = "nldm",
+                  rmax: float | None = None, stmax: float | None = None) -> Copy:
+    """Enable-to-output: transparent with the data giving 0, the latch closes (EN ramp
+    ``slew``), the data changes to give 1 while held, EN opens (E1: output rises, measured),
+    closes, the data changes back, EN opens (E2: output falls, measured)."""
+    info, vdd, mid = job.info, job.vdd, job.mid
+    en, on = info.enable, info.enable_on
+    e0, e1 = _capture_envs(info, out)
+    r = ramp_full(slew)
+    st = settle(load, info.drive)
+    rmax = max(rmax or r, r)
+    stmax = max(stmax or st, st)
+    f0 = 0.3e-9 + rmax / 2
+    td1 = f0 + rmax / 2 + 0.3e-9
+    t1 = td1 + FAST / 2 + 0.5e-9 + rmax / 2
+    f1 = t1 + rmax / 2 + stmax + rmax / 2
+    td2 = f1 + rmax / 2 + 0.3e-9
+    t2 = td2 + FAST / 2 + 0.5e-9 + rmax / 2
+    tstop = t2 + rmax / 2 + stmax
+    a1, a2 = t1 - r / 2, t2 - r / 2
+    inputs = {en: _level(vdd, on, [(f0, 1 - on, r), (t1, on, r), (f1, 1 - on, r),
+                                   (t2, on, r)])}
+    inputs.update(_data_waves(info, vdd, e0, [(td1, e1, FAST), (td2, e0, FAST)]))
+    V, I = Copy.v, Copy.isup(info.primary_power)
+    o = out.pin
+    edir = "rise" if on else "fall"
+    meas = {
+        "d1": _meas_delay(V(en), edir, V(o), "rise", a1, mid),
+        "d2": _meas_delay(V(en), edir, V(o), "fall", a2, mid),
+        "t1": _meas_tran(V(o), "rise", a1, vdd),
+        "t2": _meas_tran(V(o), "fall", a2, vdd),
+        "q1": _integ(I, a1, a1 + r + st),
+        "q2": _integ(I, a2, a2 + r + st),
+        "s1": _find(V(o), a1 + r + st),
+        "s2": _find(V(o), a2 + r + st),
+    }
+    return Copy(inputs, {o: load}, meas, tstop,
+                info={"out": o, "slew": slew, "load": load, "d1": "rise", "tag": tag})
+
+
+def latch_pin_copy(job: Job, slew: float, en_slew: float | None = None) -> Copy:
+    """Input-pin energy and charge: every data input toggles while the latch holds (the
+    output does not move); then, for a held 1 and a held 0, EN opens and closes (slew
+    ``en_slew``, default ``slew``) with the data already at the held value."""
+    info, vdd = job.info, job.vdd
+    en, on = info.enable, info.enable_on
+    out = info.outputs[0]
+    e0, e1 = _capture_envs(info, out)
+    r = ramp_full(slew)
+    rc = ramp_full(en_slew if en_slew is not None else slew)
+    I = Copy.isup(info.primary_power)
+    W_D = r + 1.0e-9
+    W_C = rc + 1.5e-9
+    meas: dict[str, str] = {}
+    edges = [(0.3e-9, 1 - on, FAST)]          # close: hold the 0 of e0
+    changes: list[tuple[float, dict[str, int], float]] = []
+    t = 0.8e-9
+    env = dict(e0)
+    for p in info.inputs:
+        for _ in range(2):
+            new = dict(env)
+            new[p] = 1 - env[p]
+            d = "rise" if new[p] else "fall"
+            a = t
+            changes.append((t + r / 2, new, r))
+            meas[f"q_{p}_{d}"] = _integ(I, a, a + r + 1.0e-9)
+            meas[f"c_{p}_{d}"] = _integ(Copy.iin(p), a, a + r + 1.0e-9)
+            env = new
+            t += W_D
+    meas["s_held"] = _find(Copy.v(out.pin), t)
+    t += 0.3e-9
+    for val, envv in ((1, e1), (0, e0)):
+        changes.append((t, envv, FAST))
+        t += 0.6e-9
+        edges += [(t, on, FAST), (t + 1.0e-9, 1 - on, FAST)]
+        t += 1.5e-9
+        to, tc = t + rc / 2, t + W_C + rc / 2
+        edges += [(to, on, rc), (tc, 1 - on, rc)]
+        for name, tm in (("open", to), ("close", tc)):
+            a = tm - rc / 2
+            meas[f"q_en_{name}_{val}"] = _integ(I, a, a + rc + 1.5e-9)
+            meas[f"c_en_{name}_{val}"] = _integ(Copy.iin(en), a, a + rc + 1.5e-9)
+        meas[f"s_{val}"] = _find(Copy.v(out.pin), t + 2 * W_C)
+        t = t + 2 * W_C + 0.2e-9
+    inputs = {en: _level(vdd, on, edges)}
+    inputs.update(_data_waves(info, vdd, e0, changes))
+    return Copy(inputs, {o.pin: job.std_load for o in info.outputs}, meas, t,
+                info={"slew": slew})
+
+
+def latch_hold_passes(job: Job, s: "Search", res: dict) -> bool:
+    """The latch hold criterion (see the section comment)."""
+    dev, fin = res.get("dev"), res.get("fin")
+    if dev is None or fin is None:
+        return False
+    lim = HOLD_DEV * job.vdd
+    if s.expect:
+        return dev > job.vdd - lim and fin > job.vdd - lim
+    return dev < lim and fin < lim
+
+
+def latch_constraint_searches(job: Job, drefs: dict[tuple[float, str], float],
+                              erefs: dict[tuple[float, str], float], cclk: list[float],
+                              mslews: list[float]) -> list["Search"]:
+    """Setup and hold of every data input to EN's closing edge (rising and falling data, at
+    each EN slew x data slew) and EN's minimum transparent pulse (see the section comment).
+    ``drefs``: data-to-output delays (data slew, output edge); ``erefs``: EN-to-output."""
+    info, vdd, mid = job.info, job.vdd, job.mid
+    en, on = info.enable, info.enable_on
+    out = info.outputs[0]
+    V = Copy.v
+    cdir = "fall" if on else "rise"       # the closing edge
+    odir = "rise" if on else "fall"       # the opening edge
+    loads = {o.pin: job.std_load for o in info.outputs}
+    searches: list[Search] = []
+    for gi, sc in enumerate(cclk):
+        rc = ramp_full(sc * 1e-9)
+        for pin in info.inputs:
+            senses = info.sensitising(out, pin)
+            if not senses:
+                continue
+            env, _ = senses[0]
+            for sd in job.idx.constraint_data:
+                rd = ramp_full(sd * 1e-9)
+                for kind in ("setup", "hold"):
+                    for ddir in ("rise", "fall"):
+                        newv = 1 if ddir == "rise" else 0
+                        before = {**env, pin: 1 - newv}
+                        after = {**env, pin: newv}
+                        if kind == "setup":
+                            expect = out.expr.eval(after)
+                            ref = drefs[(sd, "rise" if expect else "fall")]
+                            hi = rc / 2 + rd / 2 + 1.0e-9
+                            lo = -(rc / 2 + rd / 2 + 0.8e-9)
+                        else:
+                            expect = out.expr.eval(before)
+                            ref = 0.0
+                            hi = rc / 2 + rd / 2 + 1.0e-9
+                            lo = -(rc / 2 + rd / 2 + 0.6e-9)
+
+                        def make(x, kind=kind, before=before, after=after, rd=rd, rc=rc,
+                                 expect=expect, ref=ref, pin=pin, ddir=ddir):
+                            # data change at t1 - x (setup) or t1 + x (hold)
+                            off = -x if kind == "setup" else x
+                            ready = 1.0e-9            # the output has settled to ``before``
+                            t1 = max(ready + rc / 2, ready + rd / 2 - off)
+                            tc = t1 + off
+                            inputs = {en: _level(vdd, on, [(t1, 1 - on, rc)])}
+                            inputs.update(_data_waves(info, vdd, before, [(tc, after, rd)]))
+                            if kind == "setup":
+                                tstop = max(tc + (1 + PUSHOUT) * ref,
+                                            t1 + rc / 2, tc + rd / 2) + 1.0e-9
+                                t_chk = tc + (1 + PUSHOUT) * ref
+                                meas = {
+                                    "d": _meas_delay(V(pin), ddir, V(out.pin),
+                                                     "rise" if expect else "fall",
+                                                     tc - rd / 2, mid),
+                                    "after": f"{'min' if expect else 'max'} {V(out.pin)} "
+                                             f"from={t_chk:.6e} to={tstop:.6e}",
+                                    "fin": _find(V(out.pin), tstop)}
+                            else:
+                                tstop = max(t1 + rc / 2, tc + rd / 2) + 1.0e-9
+                                meas = {
+                                    "dev": f"{'min' if expect else 'max'} {V(out.pin)} "
+                                           f"from={t1 - rc / 2:.6e} to={tstop:.6e}",
+                                    "fin": _find(V(out.pin), tstop)}
+                            return Copy(inputs, loads, meas, tstop)
+                        searches.append(Search(
+                            (kind, pin, ddir, sc, sd), gi, lo, hi, make, ref, expect, True,
+                            check=latch_hold_passes if kind == "hold" else None))
+    # minimum width of the transparent pulse, letting a 1 and a 0 through (the larger kept)
+    e0, e1 = _capture_envs(info, out)
+    for gi, sc in enumerate(mslews):
+        rc = ramp_full(sc * 1e-9)
+        for b in (1, 0):
+            ea, eb = (e0, e1) if b else (e1, e0)
+            ref = erefs[(sc, "rise" if b else "fall")]
+
+            def make(w, ea=ea, eb=eb, b=b, rc=rc, ref=ref):
+                fa = 0.3e-9 + rc / 2                       # close, holding ea's value
+                td = fa + rc / 2 + 0.3e-9                  # the data moves while held
+                t1 = td + FAST / 2 + 0.5e-9 + rc / 2       # the pulse opens
+                tstop = max(t1 + (1 + PUSHOUT) * ref, t1 + w + rc / 2) + 1.0e-9
+                inputs = {en: _level(vdd, on, [(fa, 1 - on, rc), (t1, on, rc),
+                                               (t1 + w, 1 - on, rc)])}
+                inputs.update(_data_waves(info, vdd, ea, [(td, eb, FAST)]))
+                t_chk = t1 + (1 + PUSHOUT) * ref
+                meas = {"d": _meas_delay(V(en), odir, V(out.pin), "rise" if b else "fall",
+                                         t1 - rc / 2, mid),
+                        "after": f"{'min' if b else 'max'} {V(out.pin)} "
+                                 f"from={t_chk:.6e} to={tstop:.6e}",
+                        "fin": _find(V(out.pin), tstop)}
+                return Copy(inputs, loads, meas, tstop)
+            searches.append(Search(("mpw", en, "high" if on else "low", sc, b), gi,
+                                   rc + 1e-12, rc + 2.0e-9, make, ref, b, False))
+    return searches
+
+
+def char_latch(job: Job, pool: Pool) -> dict:
+    info, idx, vdd = job.info, job.idx, job.vdd
+    en, on = info.enable, info.enable_on
+    out0 = info.outputs[0]
+    nl = len(idx.loads)
+    # 1. data -> output (transparent) and EN -> output, every kit slew x load
+    dcopies: list[Copy] = []
+    ecopies: list[Copy] = []
+    batches: list[list[Copy]] = []
+    for o in info.outputs:
+        for pin in info.inputs:
+            for env, sense in latch_data_envs(job, o, pin):
+                for s in idx.slews:
+                    row = [comb_arc_copy(job, o.pin, pin, env, sense, s * 1e-9, ld * 1e-12)
+                           for ld in idx.loads]
+                    dcopies += row
+                    batches += chunk(row)
+        for s in idx.slews:
+            row = [latch_en_copy(job, o, s * 1e-9, ld * 1e-12) for ld in idx.loads]
+            ecopies += row
+            batches += chunk(row)
+    res = [r for b in pool.run(batches, "latch arcs") for r in b]
+    tables = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
+              "fall_power")
+
+    def fill(a, c, r):
+        i = idx.slews.index(_nearest(idx.slews, c.info["slew"] * 1e9))
+        j = idx.loads.index(_nearest(idx.loads, c.info["load"] * 1e12))
+        e = _edge_results(job, c, r)
+        a["cell_rise"][i][j] = e["rise"]["delay"]
+        a["cell_fall"][i][j] = e["fall"]["delay"]
+        a["rise_transition"][i][j] = e["rise"]["transition"]
+        a["fall_transition"][i][j] = e["fall"]["transition"]
+        a["rise_power"][i][j] = e["rise"]["energy"]
+        a["fall_power"][i][j] = e["fall"]["energy"]
+
+    ns = len(idx.slews)
+    darcs: dict[tuple, dict] = {}
+    for c, r in zip(dcopies, res):
+        key = (c.info["out"], c.info["pin"], c.info["sense"])
+        a = darcs.setdefault(key, {
+            "pin": c.info["out"], "related": c.info["pin"], "type": "combinational",
+            "sense": c.info["sense"] + "_unate", "when": en if on else f"!{en}",
+            **{t: [[0.0] * nl for _ in range(ns)] for t in tables}})
+        fill(a, c, r)
+    arcs = _merge_senses(list(darcs.values()))
+    earcs: dict[str, dict] = {}
+    for c, r in zip(ecopies, res[len(dcopies):]):
+        a = earcs.setdefault(c.info["out"], {
+            "pin": c.info["out"], "related": en,
+            "type": "rising_edge" if on else "falling_edge", "sense": "non_unate",
+            **{t: [[0.0] * nl for _ in range(ns)] for t in tables}})
+        fill(a, c, r)
+    arcs += list(earcs.values())
+    # 2. references (data -> output at the constraint data slews, EN -> output at the
+    #    pulse-width slews; reference load), pin power and capacitance
+    cd, cclk, mslews = list(idx.constraint_data), list(idx.constraint_clk), list(idx.mpw_slews)
+    pin0 = info.inputs[0]
+    env0, sense0 = latch_data_envs(job, out0, pin0)[0]
+    dref_copies = [comb_arc_copy(job, out0.pin, pin0, env0, sense0, s * 1e-9, job.std_load)
+                   for s in cd]
+    eref_copies = [latch_en_copy(job, out0, s * 1e-9, job.std_load, "ref") for s in mslews]
+    pin_copies = [latch_pin_copy(job, s * 1e-9) for s in idx.slews]
+    pin_copies.append(latch_pin_copy(job, CONV_SLEW))
+    cap_copies = [comb_arc_copy(job, out0.pin, p, *latch_data_envs(job, out0, p)[0],
+                                CONV_SLEW, job.std_load) for p in info.inputs]
+    allc = dref_copies + eref_copies + pin_copies + cap_copies
+    res2 = [r for b in pool.run(chunk(allc), "references and pin power") for r in b]
+    drefs: dict[tuple[float, str], float] = {}
+    erefs: dict[tuple[float, str], float] = {}
+    for k, s in enumerate(cd):
+        e = _edge_results(job, dref_copies[k], res2[k])
+        drefs[(s, "rise")], drefs[(s, "fall")] = e["rise"]["delay"], e["fall"]["delay"]
+    n1 = len(dref_copies)
+    for k, s in enumerate(mslews):
+        e = _edge_results(job, eref_copies[k], res2[n1 + k])
+        erefs[(s, "rise")], erefs[(s, "fall")] = e["rise"]["delay"], e["fall"]["delay"]
+    n2 = n1 + len(eref_copies)
+    pres = res2[n2:n2 + len(pin_copies)]
+    ptab = pres[:len(idx.slews)]            # the table rows (the last run: convention slew)
+    cres = res2[n2 + len(pin_copies):]
+    e0, e1 = _capture_envs(info, out0)
+    held = "!" + en if on else en
+    input_power = []
+    for p in info.inputs:
+        input_power.append({"pin": p, "when": held, "slews": [s * 1e-9 for s in idx.slews],
+                            "rise": [-_need(x[f"q_{p}_rise"], "q") * vdd for x in ptab],
+                            "fall": [-_need(x[f"q_{p}_fall"], "q") * vdd for x in ptab]})
+    for x in pres:
+        for key, want in (("s_held", 0), ("s_1", 1), ("s_0", 0)):
+            s = _need(x[key], "state")
+            if (want and s < 0.9 * vdd) or (not want and s > 0.1 * vdd):
+                raise RuntimeError(f"{info.name}: pin-energy run lost its state {key} "
+                                   f"({s:.2f} V)")
+    opening, closing = ("rise", "fall") if on else ("fall", "rise")
+    for val, envv in ((1, e1), (0, e0)):
+        w = when_string(envv, info.inputs) + "&" + (out0.pin if val else "!" + out0.pin)
+        input_power.append({"pin": en, "when": w, "slews": [s * 1e-9 for s in idx.slews],
+                            opening: [-_need(x[f"q_en_open_{val}"], "q") * vdd for x in ptab],
+                            closing: [-_need(x[f"q_en_close_{val}"], "q") * vdd for x in ptab]})
+    conv = pres[-1]
+    pins = {}
+    for p, cr in zip(info.inputs, cres):
+        # the larger of the pin's charge while the latch holds and while it is transparent
+        pins[p] = {"cap_rise": max(-_need(conv[f"c_{p}_rise"], "c"), -_need(cr["c1"], "c"))
+                   / vdd,
+                   "cap_fall": max(_need(conv[f"c_{p}_fall"], "c"), _need(cr["c2"], "c"))
+                   / vdd}
+    c_open = -0.5 * (conv["c_en_open_1"] + conv["c_en_open_0"]) / vdd
+    c_close = 0.5 * (conv["c_en_close_1"] + conv["c_en_close_0"]) / vdd
+    if not on:
+        c_open, c_close = -c_open, -c_close
+    pins[en] = {"cap_rise": c_open if on else c_close, "cap_fall": c_close if on else c_open,
+                "max_transition": idx.max_transition * 1e-9}
+    # 3. setup, hold (to the closing edge), minimum transparent pulse width
+    searches = latch_constraint_searches(job, drefs, erefs, cclk, mslews)
+    hi0 = {id(s): s.hi for s in searches}
+    run_searches(job, pool, searches)
+    for s in searches:
+        if s.result is not None and s.result >= hi0[id(s)] and not s.note:
+            raise RuntimeError(f"{info.name} {job.corner.name}: {s.key} fails at the "
+                               f"upper end of its search ({s.result * 1e12:.0f} ps)")
+    cons = []
+    edge = "falling" if on else "rising"
+    for pin in info.inputs:
+        for kind in ("setup", "hold"):
+            tab = {"pin": pin, "related": en, "type": f"{kind}_{edge}",
+                   "clk_slews": [s * 1e-9 for s in cclk], "data_slews": [s * 1e-9 for s in cd]}
+            for ddir in ("rise", "fall"):
+                tab[ddir] = [[next(s.result for s in searches
+                                   if s.key == (kind, pin, ddir, a, b)) for b in cd]
+                             for a in cclk]
+            cons.append(tab)
+    level = "high" if on else "low"
+    mp = [max(s.result for s in searches if s.key[:4] == ("mpw", en, level, sc))
+          for sc in mslews]
+    mpw = {"pin": en, "slews": [s * 1e-9 for s in mslews], "level": level,
+           "rise": mp if on else None, "fall": None if on else mp}
+    notes = sorted({f"{s.key}: {s.note}" for s in searches if s.note})
+    return {"latch": True, "arcs": arcs, "pins": pins, "input_power": input_power,
+            "constraints": cons, "mpw": mpw,
+            "refs": {**{f"data/{k[0]}/{k[1]}": v for k, v in sorted(drefs.items())},
+                     **{f"enable/{k[0]}/{k[1]}": v for k, v in sorted(erefs.items())}},
+            "notes": notes}
+
+
 # ----------------------------------------------------------------------------- leakage
 def pex_nodes(netlist: Path, cell: str) -> list[str]:
     """Internal node names of the extracted subcircuit (ports excluded), sorted."""
@@ -821,19 +1207,32 @@ def char_leakage(job: Job, pool: Pool) -> list[dict]:
     info, vdd = job.info, job.vdd
     order = info.all_inputs
     states = info.input_states()
-    if not info.sequential:
+    if not info.sequential and not info.latch:
         sess = pool.sessions[0]
         ops = [sess.op({p: st[p] * vdd for p in order}) for st in states]
         out = []
         for st, op in zip(states, ops):
             out.append({"when": when_string(st, order), "value": op[f"I{info.primary_power}"] * vdd})
         return out
-    clk = info.clock
     out0 = info.outputs[0]
     e0, e1 = _capture_envs(info, out0)
-    full = [(st, q) for st in states for q in (0, 1)]
     copies = []
-    for st, q in full:
+    if info.latch:
+        # every input state; while the latch holds, each stored value: transparent with the
+        # data giving q, closed, then the data (and the enable) move to the state
+        en, on = info.enable, info.enable_on
+        full = [(st, q) for st in states
+                for q in ((0, 1) if st[en] != on else (out0.expr.eval(st),))]
+        for st, q in full:
+            inputs = {en: _level(vdd, on, [(0.2e-9, 1 - on, FAST), (2.2e-9, st[en], FAST)])}
+            inputs.update(_data_waves(info, vdd, e1 if q else e0,
+                                      [(1.2e-9, {p: st[p] for p in info.inputs}, FAST)]))
+            copies.append(Copy(inputs, {o.pin: job.std_load for o in info.outputs},
+                               {"fin": _find(Copy.v(out0.pin), 3.5e-9)}, 3.5e-9))
+    else:
+        clk = info.clock
+        full = [(st, q) for st in states for q in (0, 1)]
+    for st, q in ([] if info.latch else full):
         ecap = e1 if q else e0
         edges = [(0.2e-9, 1, FAST)] + ([] if st[clk] else [(1.2e-9, 0, FAST)])
         dat = {p: st[p] for p in info.inputs}
@@ -863,7 +1262,7 @@ def char_leakage(job: Job, pool: Pool) -> list[dict]:
     out = []
     for (st, q), op in zip(full, ops):
         vq = op[f"V{out0.pin}"]
-        want = out0.expr.eval(e1 if q else e0)
+        want = q if info.latch else out0.expr.eval(e1 if q else e0)
         if abs(vq - want * vdd) > 0.1 * vdd:
             raise RuntimeError(f"{info.name}: .op lost the stored state {st} q={q} ({vq:.2f} V)")
         w = when_string(st, order) + "&" + (out0.pin if want else "!" + out0.pin)
@@ -902,7 +1301,8 @@ def characterise(cell: str, corner_name: str, netlist: Path, use_cache: bool = T
     spice.progress(f"{cell} {corner_name}: characterising")
     pool = Pool(job.ctx, nsessions)
     try:
-        body = (char_sequential if job.info.sequential else char_combinational)(job, pool)
+        body = (char_sequential if job.info.sequential else char_latch if job.info.latch
+                else char_combinational)(job, pool)
         leak = char_leakage(job, pool)
     finally:
         pool.close()
@@ -941,7 +1341,8 @@ def fresh_arc(cell: str, corner_name: str, netlist: Path, slew: float, load: flo
         c = ff_arc_copy(job, info.outputs[0], slew, load)
     else:
         out, pin = info.outputs[0], info.inputs[0]
-        env, sense = _comb_envs(info, out, pin)[0]
+        env, sense = (latch_data_envs(job, out, pin) if info.latch
+                      else _comb_envs(info, out, pin))[0]
         c = comb_arc_copy(job, out.pin, pin, env, sense, slew, load)
     if session is not None:
         r = session.run([c], "fresh arc")[0]

@@ -2,8 +2,9 @@
 
 Nothing from the kit is copied into the repository: the NLDM index ranges of each kr_hd cell
 are those of the kit cell of the same function and drive (``sky130_fd_sc_hd__<base>_<drive>``),
-or, when the kit has no such cell, of ``dfxtp_<drive>`` for a flip-flop and ``buf_<drive>``
-for a combinational cell.
+or, when the kit has no such cell, of ``dfxtp_<drive>`` for a flip-flop, ``dlxtp_<drive>`` for a
+latch and ``buf_<drive>`` for a combinational cell.  Setup / hold and pulse-width indices come
+from ``dfxtp_1`` (D, CLK), for a latch from ``dlxtp_1`` (D, GATE).
 """
 from __future__ import annotations
 
@@ -78,9 +79,9 @@ class KitIndex:
 def ref_cell(info: CellInfo) -> str:
     text = _kit_text()
     same = f"{KIT_PREFIX}{info.base}_{info.drive}"
-    if cell_body(text, same) is not None and not info.sequential:
+    if cell_body(text, same) is not None and not info.sequential and not info.latch:
         return same
-    fam = "dfxtp" if info.sequential else "buf"
+    fam = "dfxtp" if info.sequential else "dlxtp" if info.latch else "buf"
     for d in (info.drive, 1):
         c = f"{KIT_PREFIX}{fam}_{d}"
         if cell_body(text, c) is not None:
@@ -96,13 +97,14 @@ def kit_index(info: CellInfo) -> KitIndex:
     assert body is not None
     slews, loads = _index(body, "cell_rise")
     assert loads is not None
-    dff = cell_body(text, f"{KIT_PREFIX}dfxtp_1")
+    seq, clkpin = ("dlxtp_1", "GATE") if info.latch else ("dfxtp_1", "CLK")
+    dff = cell_body(text, f"{KIT_PREFIX}{seq}")
     assert dff is not None
-    # setup/hold: the vio_ tables of D; min_pulse_width: the constraint tables of CLK
+    # setup/hold: the vio_ tables of D; min_pulse_width: the constraint tables of CLK (GATE)
     m = re.search(r'pin\s*\(\s*"D"\s*\)', dff)
     dpin = group_body(dff, m.start())
     cc, cd = _index(dpin, "rise_constraint")
-    m = re.search(r'pin\s*\(\s*"CLK"\s*\)', dff)
+    m = re.search(r'pin\s*\(\s*"' + clkpin + r'"\s*\)', dff)
     cpin = group_body(dff, m.start())
     mp, _ = _index(cpin, "rise_constraint")
     mt = re.search(r"default_max_transition\s*:\s*([0-9.]+)", text)

@@ -171,6 +171,16 @@ def write_cell(w: W, info: CellInfo, r: dict, area: float) -> None:
             w(f'next_state : "{e}";')
             w.close()
             ffnames[e] = nm
+    if info.latch:
+        # one latch group; every output is its state (the function ``X = EN ? D : X``)
+        o0 = info.outputs[0]
+        if any(o.expr.fmt("liberty") != o0.expr.fmt("liberty") for o in info.outputs):
+            raise NotImplementedError(f"{info.name}: a latch with several states")
+        w.open('latch ("IQ","IQ_N")')
+        w(f'data_in : "{o0.expr.fmt("liberty")}";')
+        w(f'enable : "{info.enable if info.enable_on else "!" + info.enable}";')
+        w.close()
+        ffnames[o0.expr.fmt("liberty")] = "IQ"
     # power pins
     for p in sorted(info.supplies):
         kind = info.supplies[p]
@@ -203,7 +213,7 @@ def _write_input(w: W, info: CellInfo, r: dict, p: str) -> None:
     pc = r["pins"][p]
     cap = 0.5 * (pc["cap_rise"] + pc["cap_fall"])
     w(f"capacitance : {f_pf(cap)};")
-    w(f'clock : "{"true" if p == info.clock else "false"}";')
+    w(f'clock : "{"true" if p in (info.clock, info.enable) else "false"}";')
     w('direction : "input";')
     w(f"fall_capacitance : {f_pf(pc['cap_fall'])};")
     if info.isolation:
@@ -222,13 +232,15 @@ def _write_input(w: W, info: CellInfo, r: dict, p: str) -> None:
     w(f'related_ground_pin : "{info.primary_ground}";')
     w(f'related_power_pin : "{info.related_power(p)}";')
     w(f"rise_capacitance : {f_pf(pc['cap_rise'])};")
-    if p == info.clock and r.get("mpw"):
+    if p in (info.clock, info.enable) and r.get("mpw"):
         m = r["mpw"]
         w.open("timing ()")
         t = _tname(("mpw", len(m["slews"]), 0))
-        _table(w, "fall_constraint", t, m["slews"], None, m["fall"], f_ns)
+        if m["fall"] is not None:       # a latch constrains its transparent level only
+            _table(w, "fall_constraint", t, m["slews"], None, m["fall"], f_ns)
         w(f'related_pin : "{p}";')
-        _table(w, "rise_constraint", t, m["slews"], None, m["rise"], f_ns)
+        if m["rise"] is not None:
+            _table(w, "rise_constraint", t, m["slews"], None, m["rise"], f_ns)
         w('timing_type : "min_pulse_width";')
         w.close()
     for c in [x for x in r.get("constraints", []) if x["pin"] == p]:
@@ -245,7 +257,7 @@ def _write_input(w: W, info: CellInfo, r: dict, p: str) -> None:
 
 def _write_output(w: W, info: CellInfo, r: dict, o, ffnames: dict, loads, vdd) -> None:
     w('direction : "output";')
-    if o.edge:
+    if o.edge or o.enable:
         e = o.expr.fmt("liberty")
         if e in ffnames:
             fn = ffnames[e]
@@ -282,6 +294,8 @@ def _write_output(w: W, info: CellInfo, r: dict, o, ffnames: dict, loads, vdd) -
         _table(w, "rise_transition", t, sl, loads, a["rise_transition"], f_ns)
         w(f'timing_sense : "{a["sense"]}";')
         w(f'timing_type : "{a["type"]}";')
+        if a.get("when"):
+            w(f'when : "{a["when"]}";')
         w.close()
 
 

@@ -4,7 +4,9 @@
   the same vectors: every input combination (a de Bruijn walk, so every combination also
   follows every other), and for a flip-flop every data combination captured at a rising
   edge, the data then changing in the high phase (after hold) and held through the falling
-  edge; outputs sampled after settling.  An ngspice sample is 1 above 90 % of VDD, 0 below
+  edge; for a latch (``latch_vectors``) the transparent phase (the output following the
+  data), the hold phase (the data toggling while held) and the opening onto a new value;
+  outputs sampled after settling.  An ngspice sample is 1 above 90 % of VDD, 0 below
   10 %, x in between.
 * ``arc_check``: one arc re-simulated in a fresh session (no cache) against its Liberty
   table entry (within ``ARC_TOL``).
@@ -71,6 +73,8 @@ def vectors(info: CellInfo) -> Vectors:
     walk = [combos[i] for i in de_bruijn(len(combos))]
     ev: list[tuple[float, dict[str, int]]] = []
     samples: list[float] = []
+    if info.latch:
+        return latch_vectors(info, walk)
     if not info.sequential:
         for k, env in enumerate(walk):
             ev.append((k * PERIOD + 0.2, dict(env)))
@@ -88,6 +92,40 @@ def vectors(info: CellInfo) -> Vectors:
         ev.append((t + 3.5, {clk: 0}))                       # falling edge
         samples.append(t + 4.9)                              # low phase, still held
     return Vectors(ev, samples, len(walk) * PERIOD)
+
+
+def latch_vectors(info: CellInfo, walk: list[dict[str, int]]) -> Vectors:
+    """A latch: for each data combination of the walk, in turn, while transparent the data
+    moves to it (and away and back: the output follows), the latch closes, every data
+    input toggles twice while it holds (the output must not move), and it opens again with
+    the data at the complement (the output takes it); one pin changes per event, each
+    sampled before the next."""
+    en, on = info.enable, info.enable_on
+    steps: list[dict[str, int]] = [{**walk[0], en: on}]
+    cur = dict(steps[0])
+
+    def go(**ch):
+        nonlocal cur
+        for p, v in ch.items():
+            if cur[p] != v:
+                cur = {**cur, p: v}
+                steps.append(dict(cur))
+
+    for env in walk:
+        for p in info.inputs:                 # transparent: to the combination, one by one
+            go(**{p: env[p]})
+        for p in info.inputs:                 # away and back, the output following
+            go(**{p: 1 - env[p]})
+            go(**{p: env[p]})
+        go(**{en: 1 - on})                    # close
+        for p in info.inputs:                 # toggle while held
+            go(**{p: 1 - env[p]})
+            go(**{p: env[p]})
+            go(**{p: 1 - env[p]})
+        go(**{en: on})                        # open onto the complement
+    ev = [(k * PERIOD + 0.2, st) for k, st in enumerate(steps)]
+    samples = [k * PERIOD + PERIOD - 0.2 for k in range(len(steps))]
+    return Vectors(ev, samples, len(steps) * PERIOD)
 
 
 # ----------------------------------------------------------------------------- ngspice

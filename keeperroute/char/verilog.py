@@ -3,7 +3,9 @@
 
 Figures in the specify blocks are the tt Liberty tables interpolated at the convention
 slew (50 ps 10-90 %, 37.5 ps 20-80 %) on every pin and the reference load of 4 x drive
-kit inv_1 inputs on the output.  Verilog limits must not be negative: a negative setup or
+kit inv_1 inputs on the output.  A latch has a conditional data-to-output path (while
+transparent), an enable-to-output path from the opening edge, ``$setup`` / ``$hold`` on the
+closing edge and ``$width`` of the transparent level, all with a notifier.  Verilog limits must not be negative: a negative setup or
 hold (normal for a pulsed flip-flop) is written as 0 with the Liberty value in a comment.
 """
 from __future__ import annotations
@@ -101,6 +103,49 @@ def module(info: CellInfo, lib: str) -> str:
         for edge, d in (("posedge", "rise"), ("negedge", "fall")):
             v = _lookup(lib, info.name, clk, clk, f"{d}_constraint", slew, 0.0, "min_pulse_width")
             spec.append(f"        $width({edge} {clk}, {_ns(v)}, 0, notifier);")
+    elif info.latch:
+        en, on = info.enable, info.enable_on
+        cond = en if on else f"!{en}"
+        close, opening = ("negedge", "posedge") if on else ("posedge", "negedge")
+        L.append("    reg notifier;")
+        for o in info.outputs:
+            d = o.expr.fmt("verilog")
+            L.append(f"    reg iq_{o.pin};")
+            L.append(f"    // a latch: transparent while {en} = {on}, holding while {en} = {1 - on}")
+            L.append(f"    always @* if ({en} === 1'b{on}) iq_{o.pin} = {d};")
+            L.append(f"        else if ({en} !== 1'b{1 - on} && iq_{o.pin} !== ({d})) "
+                     f"iq_{o.pin} = 1'bx;")
+            L.append(f"    always @(notifier) iq_{o.pin} = 1'bx;")
+            L.append(f"    assign {o.pin} = pwr_ok ? iq_{o.pin} : 1'bx;")
+            for p in info.inputs:
+                try:
+                    tr = _lookup(lib, info.name, o.pin, p, "cell_rise", slew, load)
+                    tf = _lookup(lib, info.name, o.pin, p, "cell_fall", slew, load)
+                except KeyError:
+                    continue
+                u = info.unateness(o, p)
+                pol = {"positive_unate": "+=>", "negative_unate": "-=>"}.get(u, "=>")
+                spec.append(f"        if ({cond}) ({p} {pol} {o.pin}) = ({_ns(tr)}, {_ns(tf)});")
+            tr = _lookup(lib, info.name, o.pin, en, "cell_rise", slew, load)
+            tf = _lookup(lib, info.name, o.pin, en, "cell_fall", slew, load)
+            src = o.expr.vars()[0] if len(o.expr.vars()) == 1 else None
+            pol = "+:" if src and d == src else "-:" if src else ":"
+            spec.append(f"        ({opening} {en} => ({o.pin} {pol} {src or o.expr.vars()[0]})) = "
+                        f"({_ns(tr)}, {_ns(tf)});")
+        tt = "falling" if on else "rising"
+        for p in info.inputs:
+            for kind in ("setup", "hold"):
+                v = max(_lookup(lib, info.name, p, en, f"{dd}_constraint", slew, slew,
+                                f"{kind}_{tt}") for dd in ("rise", "fall"))
+                lim = max(v, 0.0)
+                note = f"  // Liberty: {v:.4f} ns" if v < 0 else ""
+                if kind == "setup":
+                    spec.append(f"        $setup({p}, {close} {en}, {_ns(lim)}, notifier);{note}")
+                else:
+                    spec.append(f"        $hold({close} {en}, {p}, {_ns(lim)}, notifier);{note}")
+        d = "rise" if on else "fall"
+        v = _lookup(lib, info.name, en, en, f"{d}_constraint", slew, 0.0, "min_pulse_width")
+        spec.append(f"        $width({opening} {en}, {_ns(v)}, 0, notifier);")
     else:
         for o in info.outputs:
             L.append(f"    assign {o.pin} = pwr_ok ? ({o.expr.fmt('verilog')}) : 1'bx;")

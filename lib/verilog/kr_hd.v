@@ -211,3 +211,46 @@ module kr_hd__isoor_1 (
     endspecify
 endmodule
 `endcelldefine
+
+// kr_hd__isolatch_1: isolation enable SLEEP_B active low: X held at its last value while SLEEP_B = 0
+`celldefine
+module kr_hd__isolatch_1 (
+    X,
+    A,
+    SLEEP_B
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output X;
+    input A;
+    input SLEEP_B;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+    wire pwr_ok = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    wire pwr_ok = 1'b1;
+`endif
+    reg notifier;
+    reg iq_X;
+    // a latch: transparent while SLEEP_B = 1, holding while SLEEP_B = 0
+    always @* if (SLEEP_B === 1'b1) iq_X = A;
+        else if (SLEEP_B !== 1'b0 && iq_X !== (A)) iq_X = 1'bx;
+    always @(notifier) iq_X = 1'bx;
+    assign X = pwr_ok ? iq_X : 1'bx;
+    specify
+        if (SLEEP_B) (A +=> X) = (0.2152, 0.2989);
+        (posedge SLEEP_B => (X +: A)) = (0.2018, 0.3174);
+        $setup(A, negedge SLEEP_B, 0.1995, notifier);
+        $hold(negedge SLEEP_B, A, 0.0000, notifier);  // Liberty: -0.1153 ns
+        $width(posedge SLEEP_B, 0.2588, 0, notifier);
+    endspecify
+endmodule
+`endcelldefine

@@ -91,9 +91,11 @@ an annotation that puts it there is refused.
 sources in `cells/` are designed and simulated before layout (`tests/test_prelayout.py`,
 `tests/test_twosupply.py`) but not yet in the library; `lib/report.md` says why.
 
-- Isolation clamps: `kr_hd__isoand_1` (2.30 um, as the kit's `lpflow_isobufsrc_1`) and
-  `kr_hd__isoor_1` (3.22 um) are in the library; `kr_hd__isolatch_1` lays out clean
-  (5.98 um) but waits for latch characterisation.
+- Isolation cells: `kr_hd__isoand_1` (2.30 um, as the kit's `lpflow_isobufsrc_1`),
+  `kr_hd__isoor_1` (3.22 um) and the isolation latch `kr_hd__isolatch_1` (5.98 um, two
+  sites more than the kit's `lpflow_inputisolatch_1`; characterised as a latch,
+  docs/characterisation.md) are in the library. In the test block the latch's enable comes
+  from a register on the falling clock edge (keeperroute/block/gen.py).
 - Pulsed flip-flops: `kr_hd__ipdco_2` (13.34 um) and `kr_hd__ipdcopcs_4` (14.72 um) are in
   the library. Both fail to capture at ss -40 C 1.60 V (`make corners` says so and writes no
   Liberty for that corner). The others lay out DRC- and LVS-clean between taps at 15.2-17 um (ipdco_1 and

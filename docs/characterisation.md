@@ -58,7 +58,8 @@ kit's `tt` models at 27 C and 1.80 V.
   _1 cell, 18.4 fF for _2), read from the kit's tt Liberty. Used for the constraints and the
   Verilog / datasheet figures.
 * **Table indices**: those of the kit cell of the same function and drive
-  (`sky130_fd_sc_hd__inv_1`, `__buf_2`; `dfxtp_<drive>` for a flip-flop), read from
+  (`sky130_fd_sc_hd__inv_1`, `__buf_2`; `dfxtp_<drive>` for a flip-flop, `dlxtp_<drive>`
+  for a latch), read from
   `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib`: 7
   input transitions x 7 loads for delay, transition and output internal power; 3 clock x 3
   data transitions (0.01, 0.5, 1.5 ns) for setup and hold; 3 clock transitions for the
@@ -98,11 +99,55 @@ kit's `tt` models at 27 C and 1.80 V.
   entry equal to the ramp means. Negative setup or hold is kept in the Liberty; the Verilog
   limits are clamped at 0 (with the Liberty value in a comment).
 
+## Latches (`engine.char_latch`)
+
+A level-sensitive latch is annotated `X = EN ? D : X` (transparent while EN = 1; `!EN ? D : X`
+for one transparent at 0); `cellinfo` makes EN the output's `enable` (out of the data
+inputs, like a flip-flop's clock), and an isolation `clamp = "hold"` must be such a latch
+whose enable is the isolation enable, transparent while isolation is off
+(`kr_hd__isolatch_1`: `X = SLEEP_B ? A : X`, enable SLEEP_B active low). Table indices come
+from the kit's `dlxtp_<drive>` (delays) and `dlxtp_1` (D's setup / hold tables, GATE's pulse
+width).
+
+* **Arcs**: D -> X while transparent (`combinational`, unate as the function says,
+  `when : "EN"`), table over the D transition x load; EN -> X from the opening edge
+  (`rising_edge`, `non_unate`): the latch holds the old value, D moves while it holds, EN
+  opens; table over the EN transition x load. Output internal power for both, as above.
+* **Setup / hold** (`setup_falling` / `hold_falling`, EN transition x D transition), bisection
+  as above with these criteria. Setup: D changes *x* before EN's closing 50 % point, EN
+  having been open for over 1 ns; X must cross 50 % toward the new value no later than 1.1 x
+  the reference D -> X delay (same D transition, reference load, the latch wide open) after
+  D's 50 % point, must not cross back before 1 ns after the closing edge, and must end within
+  10 % of its rail (`engine.passes`). Hold: D changes *x* after the closing 50 % point; X,
+  holding the value from before the change, must never move more than 10 % of VDD from its
+  rail, from the start of the closing edge to 1 ns after the last edge, and must end within
+  10 % of it (`engine.latch_hold_passes`). A search that still fails at the upper end of its
+  bracket stops characterisation.
+* **Minimum pulse width** of EN at its transparent level (the opening pulse that must let a new
+  value through; criterion as for setup, against the reference EN -> X delay). Only
+  `rise_constraint` is written: a holding pulse needs no minimum.
+* **Pin power and capacitance**: D's internal power while holding (`when : "!EN"`; while
+  transparent its energy is the D -> X output power); EN opening and closing with D at the
+  held value, one table per value (`when : "D&X"`, `"!D&!X"`). D's capacitance: the larger of
+  its charge while holding and while transparent; EN's: opening and closing edges.
+* **Leakage**: every input state, and for each holding state both stored values (set by a
+  transient, carried into the `.op` by `.nodeset`s).
+* **Liberty / Verilog / datasheet**: a `latch ("IQ","IQ_N")` group (`enable`, `data_in`), X
+  `function : "IQ"`, EN `clock : "true"`; the Verilog model is a latch (`always @*`, x when
+  EN is x and D differs from the held value) with `if (EN) (D +=> X)`, `(posedge EN => (X +:
+  D))`, `$setup` / `$hold` on `negedge EN` and `$width(posedge EN)` with a notifier; the
+  datasheet's truth table names the transparent, closing and holding phases.
+* **Functional check** (`verify.latch_vectors`): for each data combination, while
+  transparent the data moves to it, away and back (X follows); EN closes; the data toggles
+  three times while held (X must not move); EN opens onto the complement (X takes it). One
+  pin changes per event.
+
 ## Liberty
 
 Units as the kit (ns, pF, V, mA, kohm, nW; energies in pJ), `pg_pin` VPWR / VGND (primary)
 and VPB / VNB (n-well / p-well, `physical_connection : device_layer`), `related_power_pin` /
-`related_ground_pin` on every signal pin, an `ff` group for a flip-flop, a `cell_footprint`
+`related_ground_pin` on every signal pin, an `ff` group for a flip-flop (a `latch` group for a
+latch), a `cell_footprint`
 equal to the cell's name (so no resizer swaps a kr_hd cell), the area from the placement
 boundary of the GDS. Each cell carries a comment with the sha256 of its extracted netlist and
 of the engine. The same results always give the same bytes.
