@@ -96,7 +96,7 @@ Minimum D-to-Q at D-to-CLK offset (ps): ours D fall 200 at -42, D rise 333 at -1
 |---|---|---|---|
 | A to X (worst of rise/fall), ps | 187 | 266 | -29% (better) |
 | enable to X (clamping edge and release, worst), ps | 166 | 250 | -34% (better) |
-| energy / 100 MHz cycle, A toggling, fJ | 55.3 | 51.4 | +8% (worse) |
+| energy / 100 MHz cycle, A toggling, fJ | 55.3 | 51.5 | +8% (worse) |
 | leakage (mean of states), pW | 4.5 | 3.4 | +32% (worse) |
 | area, um2 | 6.26 | 6.26 | same |
 
