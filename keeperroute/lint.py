@@ -112,31 +112,62 @@ def _erode(m, a: int, b: int):
 
 
 def _holes(m, g: int, min_area: int):
-    """(x, y, x1, y1) pixel boxes of enclosed holes smaller than min_area nm^2."""
+    """(x, y, x1, y1) pixel boxes of enclosed holes smaller than min_area nm^2.
+
+    The free pixels are cut into vertical runs per raster column and the runs joined across
+    neighbouring columns (8-connected, as a 3x3 flood fill would) with a union-find: a
+    component with a run on the raster's border is outside, every other one is a hole.
+    (A flood fill by repeated dilation costs one whole-raster pass per pixel of distance.)
+    """
     import numpy as np
     free = ~m
-    reach = np.zeros_like(m)
-    reach[0, :], reach[-1, :], reach[:, 0], reach[:, -1] = free[0, :], free[-1, :], free[:, 0], free[:, -1]
-    while True:
-        new = _box_any(reach, 1, 1) & free
-        if new.sum() == reach.sum():
-            break
-        reach = new
-    holes = free & ~reach
+    nx, ny = free.shape
+    runs = []            # (column, j0, j1)
+    col_runs = []
+    for i in range(nx):
+        f = np.concatenate(([False], free[i], [False])).astype(np.int8)
+        d = np.diff(f)
+        starts, stops = np.nonzero(d == 1)[0], np.nonzero(d == -1)[0]
+        ids = []
+        for a, b in zip(starts.tolist(), stops.tolist()):
+            ids.append(len(runs))
+            runs.append((i, a, b))
+        col_runs.append(ids)
+    parent = list(range(len(runs)))
+
+    def find(k):
+        while parent[k] != k:
+            parent[k] = parent[parent[k]]
+            k = parent[k]
+        return k
+    for i in range(nx - 1):
+        A, B = col_runs[i], col_runs[i + 1]
+        p = q = 0
+        while p < len(A) and q < len(B):
+            _, a0, a1 = runs[A[p]]
+            _, b0, b1 = runs[B[q]]
+            if a0 <= b1 and b0 <= a1:        # overlap or diagonal touch (8-connected)
+                parent[find(A[p])] = find(B[q])
+            if a1 < b1:
+                p += 1
+            else:
+                q += 1
+    outside = {find(k) for k, (i, a, b) in enumerate(runs)
+               if i == 0 or i == nx - 1 or a == 0 or b == ny}
+    comps: dict[int, list] = {}
+    for k, r in enumerate(runs):
+        c = find(k)
+        if c not in outside:
+            comps.setdefault(c, []).append(r)
     out = []
-    while holes.any():
-        seed = np.zeros_like(m)
-        i, j = np.argwhere(holes)[0]
-        seed[i, j] = True
-        while True:
-            new = _box_any(seed, 1, 1) & holes
-            if new.sum() == seed.sum():
-                break
-            seed = new
-        if seed.sum() * g * g < min_area:
-            ij = np.argwhere(seed)
-            out.append((*ij.min(axis=0), *(ij.max(axis=0) + 1)))
-        holes &= ~seed
+    for c, rs in sorted(comps.items(), key=lambda kv: (kv[1][0][0], kv[1][0][1])):
+        area = sum(b - a for _, a, b in rs)
+        if area * g * g < min_area:
+            i0 = min(r[0] for r in rs)
+            i1 = max(r[0] for r in rs) + 1
+            j0 = min(r[1] for r in rs)
+            j1 = max(r[2] for r in rs)
+            out.append((i0, j0, i1, j1))
     return out
 
 

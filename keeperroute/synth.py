@@ -12,6 +12,7 @@ from .errors import StageError
 from .finish import add_pins, base_layers, fill_gaps, fix_min_area, hvtp_shapes, npc_shapes
 from .fold import fold
 from .geom import gap
+from . import island as isl_mod
 from .lint import repair
 from .netlist import Subckt, read_subckt
 from .pads import plan_contacts
@@ -48,39 +49,61 @@ def synthesise(name: str, cells_dir: Path = CELLS, tech: Tech = SKY130, row: Row
     sub, ann = read_cell(name, cells_dir)
     pins = set(sub.pins)
     err: StageError | None = None
+    # pfets on a low supply go to the VDDL island (island.py); the rest fill the row
+    devices, isl_devs, isl_net = isl_mod.split_devices(sub, ann)
+    isl = None
+    if isl_devs:
+        isl = isl_mod.Island(isl_net, fold(isl_devs, tech, row, {"p": isl_mod.ISLAND_BAND}),
+                             tech, row)
     for extra in EXTRA_STEPS:
         for limit in FOLD_LIMITS:
             try:
-                fingers = fold(sub.devices, tech, row, limit)
+                fingers = fold(devices, tech, row, limit)
             except StageError as e:
                 err = e
                 continue
-            pl = place(fingers, pins, ann.matched, tech, row, extra)
-            widen: dict[int, int] = {}
-            for _ in range(WIDEN_TRIES + 1):
-                try:
-                    cell = _layout(name, pl, ann, tech, row)
-                    _trace(f"{name}: extra={extra} limit={limit} width={pl.width}: ok")
+            pl0 = place(fingers, pins, ann.matched, tech, row, extra)
+            for pl in (isl_mod.candidates(pl0, isl) if isl else [pl0]):
+                cell, err = _attempts(name, pl, pins, ann, tech, row, extra, limit, isl, err)
+                if cell:
                     return cell
-                except StageError as e:
-                    err = e
-                    _trace(f"{name}: extra={extra} limit={limit} width={pl.width}: {e.stage} "
-                           f"{str(e)[:100]}")
-                    hot = getattr(e, "hot_x", None)
-                    if not hot:
-                        break
-                    # widen the cell by half a site where the channel stayed congested
-                    near = {min(range(len(pl.columns)), key=lambda i: abs(pl.columns[i].x - x))
-                            for x in hot}
-                    for k in near:
-                        widen[k] = widen.get(k, 0) + row.site // 2
-                    pl = layout_x(pl.columns, pins, tech, row, extra, widen)
     raise err
+
+
+def _attempts(name, pl, pins, ann, tech, row, extra, limit, isl, err):
+    """Lay out one placement; where the router stays congested, widen the cell locally and
+    retry (WIDEN_TRIES times). Returns (cell or None, last error)."""
+    widen: dict[int, int] = {}
+    for _ in range(WIDEN_TRIES + 1):
+        try:
+            cell = _layout(name, pl, ann, tech, row)
+            _trace(f"{name}: extra={extra} limit={limit} width={pl.width}: ok")
+            return cell, err
+        except StageError as e:
+            err = e
+            _trace(f"{name}: extra={extra} limit={limit} width={pl.width}: {e.stage} "
+                   f"{str(e)[:100]}")
+            hot = getattr(e, "hot_x", None)
+            if not hot:
+                break
+            # widen the cell by half a site where the channel stayed congested
+            near = {min(range(len(pl.columns)), key=lambda i: abs(pl.columns[i].x - x))
+                    for x in hot}
+            for k in near:
+                widen[k] = widen.get(k, 0) + row.site // 2
+            k_isl = getattr(pl, "island_k", None)
+            pl = layout_x(pl.columns, pins, tech, row, extra, widen)
+            if k_isl is not None:   # the island goes back between the same columns
+                pl = isl_mod.insert(pl, isl, k_isl)
+    return None, err
 
 
 def _layout(name: str, pl, ann: Annotation, tech: Tech, row: Row) -> Cell:
     """One attempt: devices, gate contacts, routing, finishing layers, lint."""
     dev, terms, gates = build_devices(pl, tech, row)
+    island = getattr(pl, "island", None)
+    if island:
+        island.add_devices(dev, terms, gates)
     for net, c in plan_contacts(name, pl.width, dev.rects, gates, tech, row):
         dev.rects.extend(c.shapes)
         terms[net].append(c.li)
@@ -118,8 +141,12 @@ def _layout(name: str, pl, ann: Annotation, tech: Tech, row: Row) -> Cell:
         raise err
     rects += npc + hvtp_shapes(rects, hvt_gates, pl.width, tech, lvt_gates)
     rects += base_layers(pl.width, tech, row)
+    if island:
+        rects = island.finish(rects, pl.width)
     cell = Cell(name, pl.width, rects, placement=pl, route_lengths=res.lengths)
     add_pins(cell, ann, row)
+    if island:
+        island.add_pins(cell)
     return cell
 
 

@@ -48,6 +48,8 @@ class Tech:
     w_min_p: Rule = _r(420, "difftap.2", "pfet width (kit transistor minimum)")
     nwell_encl_pdiff: Rule = _r(180, "difftap.8")
     nwell_space_ndiff: Rule = _r(340, "difftap.9")
+    nwell_encl_ntap: Rule = _r(180, "difftap.10", "n-well enclosure of an n-tap")
+    tap_space_diff: Rule = _r(270, "difftap.3", "tap to diffusion (not butted)")
     tap_encl_licon: Rule = _r(120, "licon.7")
     # --- wells and implants
     nwell_width: Rule = _r(840, "nwell.1")

@@ -76,10 +76,18 @@ sources in `cells/` are designed and simulated before layout (`tests/test_prelay
   the library. The others lay out DRC- and LVS-clean between taps at 15.2-17 um (ipdco_1 and
   epdcopt_1 at 15.18 um, one site too many), or not at all yet (the ep-CDFF pair, ipdcopcs_1
   and _2 stay congested), and fail LU.2/LU.3 where two copies abut between taps or sit between
-  two dfxtp_1: they join the library when they fit (about 14.7 um). Layout takes 2-6 minutes
-  per flip-flop (most of it in failed contact-planning and routing attempts before the
-  router's local widening succeeds), far from the 2 s goal.
-- Two-supply cells: circuits and benches only. The layout needs a VDDL island (below).
+  two dfxtp_1: they join the library when they fit (about 14.7 um). Layout takes about a minute
+  per flip-flop (ipdco_2 53 s, ipdcopcs_4 59 s on a loaded 8-core machine; it was 2-6 minutes
+  before the lint's hole search became a run-based union-find instead of a flood fill by
+  repeated dilation), most of it in failed contact-planning and routing attempts before the
+  router's local widening succeeds; far from the 2 s goal.
+- Two-supply cells: `keeperroute/island.py` lays out the VDDL island (below).
+  kr_hd__lsxc_1 (9.66 um), lsxc_2 (10.58 um), lscm_1 (11.50 um) and isols_1 (14.26 um) are
+  DRC-clean (Magic full and the kit deck) between taps, in the 3x3 array and beside inv_1 and
+  dfxtp_1, and LVS-clean with VDDL a pin of its own (`keeperroute check`). They are not yet in
+  `cells/LIBRARY` only because `keeperroute.char` does not characterise a second supply yet
+  (see `lib/report.md`). lcipdcopcs_1 lays out (about 20-21 um, its flip-flop part alone is
+  16.6 um, like ipdcopcs_1) but is too wide for the latch-up reach, as the other wide flip-flops.
 
 ## Two supplies in one 2.72 um row (design rule for the VDDL island)
 
@@ -92,3 +100,24 @@ substrate are tapped only by the kit's tap cells between cells; the VDDL n-well,
 tap cell can reach, carries its own VDDL n-tap inside the cell -- the one tap a cell may hold.
 VDDL enters on met2 (or its own track), never on the shared rails; an annotation that puts it
 on a rail is refused (`tests/test_inputs.py`).
+
+How `keeperroute/island.py` builds it (checked by `tests/test_island.py`): the pfets whose body
+is the low supply leave the row and are folded into 0.50 um fingers; the row is placed as for a
+one-supply cell and the island is inserted at the column boundary that gives the narrowest
+cell, with the row's pfets nwell.2a + difftap.8 and its nfets difftap.9 away from it. Island,
+bottom to top: it reaches down to nwell.2a above the mirrored row below's well (a mirrored copy
+below puts its island on the same x, and the two merge across the VGND boundary); the pdiff
+starts above the nsdm that the row below puts 0.19 um into this cell; the top is then at
+0.995 um. Across x: n-tap (difftap.10 inside), the nsdm/psdm split, the pfet fingers with their
+gates joined by a poly bar above the diffusion and one gate contact beside it, difftap.8. The
+VPWR well is cut back nwell.2a around the island, and its two parts stay one well (which the
+kit's tap cells between cells tap) through a strip over the island: nwell.2a above it and
+nwell.1 high, it reaches 0.195 um past the top edge into the well the mirrored row above has
+there, and runs 0.54 um past the cut on both sides so that no diagonal neck is narrower than
+nwell.1. Where the strip rises above the row's well it keeps half of nwell.2a from the cell
+edges (two copies abutting, or a tap cell between, at the top row of a block), which puts the
+island at least 2.445 um from an edge. VDDL: every VDDL source contact and the tap carry an mcon
+to a met1 bar across the island, with a via to a met2 bar: that met2 is the VDDL pin (GDS label
+and LEF PIN ... LAYER met2), and nothing of VDDL comes near the rails.
+One consequence for placement: a copy mirrored in the row below at an overlapping x merges its
+island with this one, so two such cells stacked across a VGND rail must share their VDDL.

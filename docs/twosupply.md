@@ -181,9 +181,11 @@ Test limits (tt): every state at most 2 nA per supply and per held node, except 
 low (at most 40 uA).
 
 ## Known limits and open problems
-- **Layout**: the generator does not yet place a separate VDDL n-well or a VDDL pin.
-  `keeperroute build kr_hd__lsxc_1` produces a 6.44 x 2.72 um cell, but `keeperroute check` then
-  fails LVS: the layout has no VDDL pin. The cells are not in `cells/LIBRARY`.
+- **Layout**: `keeperroute/island.py` builds the VDDL island (README, "Two supplies in one
+  2.72 um row"). lsxc_1 9.66 um, lsxc_2 10.58 um, lscm_1 11.50 um, isols_1 14.26 um pass
+  `keeperroute check` (DRC between taps, 3x3 array, beside kit cells; LVS with VDDL a pin).
+  lcipdcopcs_1 lays out at about 20-21 um (16.6 um without the island) and is too wide for
+  the 15 um latch-up reach in the array. Measured on the RC-extracted layouts: lib/report.md.
 - lcipdcopcs_1 setup/hold times were not swept (bench/prelayout.py's sweep is for
   single-supply cells). The bench only checks 500 ps setup and 300 ps hold. The pulse is
   longer than in ipdcopcs_1, so the hold time is longer.
