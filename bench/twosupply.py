@@ -127,8 +127,31 @@ SHIFTERS = [c for c, s in CELLS.items() if s.kind == "shifter"]
 CLAMPS = [c for c, s in CELLS.items() if s.enable is not None]
 
 
+# --layout: the cells' Magic RC extraction (build/gds/<cell>.gds, as keeperroute.char
+# extracts it) replaces the hand-written netlist; results go to <corner>_layout folders
+LAYOUT: dict[str, Path] = {}
+
+
+def use_layout(cells: list[str]) -> None:
+    """RC-extract each cell's built GDS (build it first: keeperroute build CELL) for the benches."""
+    from keeperroute.char.extract import extract   # the netlist the characterisation uses
+    for c in cells:
+        gds = ROOT / "build" / "gds" / f"{c}.gds"
+        if not gds.is_file():
+            raise SystemExit(f"{gds}: missing (keeperroute build {c})")
+        LAYOUT[c] = extract(c, gds)
+
+
+def netlist(cell: str) -> Path:
+    return LAYOUT.get(cell) or CELLS_DIR / f"{cell}.spice"
+
+
+def workdir(cell: str, corner_name: str) -> Path:
+    return BUILD / cell / (corner_name + ("_layout" if cell in LAYOUT else ""))
+
+
 def subckt_pins(cell: str) -> list[str]:
-    for line in (CELLS_DIR / f"{cell}.spice").read_text().splitlines():
+    for line in netlist(cell).read_text().splitlines():
         toks = line.split()
         if toks and toks[0].lower() == ".subckt":
             return [t for t in toks[2:] if "=" not in t]
@@ -170,7 +193,7 @@ def header(cell: str, corner: Corner, title: str, cell_path: Path | None = None)
         f"* {title}: {cell} at {corner.name} ({corner.lib}, {corner.temp} C, VPWR {corner.vdd} V)",
         f".lib {model_lib()} {corner.lib}",
         f".include {kit_spice()}",
-        f".include {cell_path or CELLS_DIR / (cell + '.spice')}",
+        f".include {cell_path or netlist(cell)}",
         f".temp {corner.temp}",
     ]
 
@@ -355,7 +378,7 @@ def run_resolve(cell: str, corner_name: str, vddls: list[float] | None = None,
     corner = CORNERS[corner_name]
     vddls = vddls or [STATED_VDDL[cell]]
     deck, names = resolve_deck(cell, corner, vddls)
-    wd = BUILD / cell / corner_name
+    wd = workdir(cell, corner_name)
     log = run_ngspice(deck, wd, f"{name}.sp")
     meas = parse(log, names)
     res = [evaluate_resolve(cell, corner, v, meas) for v in vddls]
@@ -440,6 +463,9 @@ def state_netlist(cell: str, out: Path) -> Path:
 def static_deck(cell: str, corner: Corner, wd: Path) -> tuple[str, list[tuple[str, str, str]]]:
     pins = subckt_pins(cell)
     nodes = STATE_NODES.get(cell, ())
+    if nodes and cell in LAYOUT:
+        raise SystemExit(f"{cell}: static states need its storage nodes {nodes} as pins; "
+                         "only the hand-written netlist is bench-modified that way")
     cell_path = state_netlist(cell, wd / f"{cell}.state.spice") if nodes else None
     L = header(cell, corner, "static current (.op, gmin 1e-15)", cell_path)
     L.append(f".option gmin={GMIN}")
@@ -478,7 +504,7 @@ class Static:
 
 def run_static(cell: str, corner_name: str) -> list[Static]:
     corner = CORNERS[corner_name]
-    wd = BUILD / cell / corner_name
+    wd = workdir(cell, corner_name)
     deck, probes = static_deck(cell, corner, wd)
     log = run_ngspice(deck, wd, "static.sp")
     meas = parse(log, [f"i({src})" for _, _, src in probes])
@@ -595,7 +621,7 @@ def run_iso(cell: str, corner_name: str) -> Iso:
     vdd = corner.vdd
     hi, lo = (1 - LEVEL) * vdd, LEVEL * vdd
     deck, names = iso_deck(cell, corner)
-    wd = BUILD / cell / corner_name
+    wd = workdir(cell, corner_name)
     meas = parse(run_ngspice(deck, wd, "iso.sp"), names)
     r = Iso(cell, corner_name, meas["act_lh"], meas["act_hl"])
     for nm in ("act_lh", "act_hl"):
@@ -653,7 +679,11 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--sweep", action="store_true", help="sweep VDDL for the lowest value")
     ap.add_argument("--static", action="store_true", help="static currents")
     ap.add_argument("-j", "--jobs", type=int, default=MAX_JOBS)
+    ap.add_argument("--layout", action="store_true",
+                    help="simulate the RC-extracted layout (build/gds) instead of cells/*.spice")
     a = ap.parse_args(argv)
+    if a.layout:
+        use_layout(a.cells)
     corners = a.corner or list(TEST_CORNERS)
     bad = 0
     res_cells = [c for c in a.cells if c in STATED_VDDL]
@@ -689,6 +719,10 @@ def main(argv: list[str] | None = None) -> int:
             at = next((r for r in rs if r.vddl == low), None)
             print(f"| {c} | {k} | {low} | {ps(at and at.tlh)}/{ps(at and at.thl)} | "
                   f"{STATED_VDDL[c]} |")
+    record: dict = {}
+    if a.sweep:
+        for (c, k), (low, rs) in zip(sw_jobs, sw):
+            record.setdefault(c, {}).setdefault(k, {})["lowest_vddl"] = low
     if a.static:
         st_jobs = [(c, k) for c in a.cells for k in corners]
         st = run_many(st_jobs, run_static, a.jobs)
@@ -697,7 +731,25 @@ def main(argv: list[str] | None = None) -> int:
         for (c, k), rows in zip(st_jobs, st):
             for s in rows:
                 print(f"| {c} | {k} | {s.state} | {s.supply} | {amp(s.current)} |")
+            record.setdefault(c, {}).setdefault(k, {})["static"] = [asdict(s) for s in rows]
+    if a.layout and record:
+        save_layout_record(record)
     return 1 if bad else 0
+
+
+LAYOUT_RECORD = ROOT / "lib" / "twosupply_layout.json"
+"""Figures of the RC-extracted layouts (--layout with --sweep / --static), kept in lib/ for
+lib/report.md (keeperroute/report.py), which does not simulate."""
+
+
+def save_layout_record(record: dict) -> None:
+    old = json.loads(LAYOUT_RECORD.read_text()) if LAYOUT_RECORD.is_file() else {}
+    for c, ks in record.items():
+        for k, v in ks.items():
+            old.setdefault(c, {}).setdefault(k, {}).update(v)
+            old[c][k]["netlist"] = "Magic RC extraction of build/gds/" + c + ".gds"
+    LAYOUT_RECORD.parent.mkdir(parents=True, exist_ok=True)
+    LAYOUT_RECORD.write_text(json.dumps(old, indent=1, sort_keys=True) + "\n")
 
 
 if __name__ == "__main__":

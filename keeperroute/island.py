@@ -39,7 +39,8 @@ from .tech import ROW, SKY130, Row, Tech
 
 ISLAND_BAND = 500   # nm: finger height of the island pfets (a layout choice, not a rule: the
                     # strip over the island must stay nwell.2a clear of the mirrored row's island)
-MAX_SPLITS = 4      # split positions tried per placement (narrowest first)
+MAX_SPLITS = 4      # split positions tried per placement (best first)
+CROSS_NM = 1380     # a row net crossing the island costs as much as three sites of width
 
 
 def island_domain(ann: Annotation) -> str | None:
@@ -347,8 +348,25 @@ def _wire(pl: Placement) -> int:
     return tot
 
 
+def crossings(pl: Placement) -> int:
+    """Signal nets of the row (not the island's own nets, not supplies) with devices on both
+    sides of the island: each has to run across it, several um of wire on nodes such as the
+    cross-coupled pair of a shifter, whose ratioed fight it slows."""
+    k, isl = pl.island_k, pl.island
+    own = {f.gate for f in isl.fingers} | {f.left for f in isl.fingers} | {f.right for f in isl.fingers}
+    sides: dict[str, set[bool]] = {}
+    for i, c in enumerate(pl.columns):
+        for f in (c.n, c.p):
+            if f:
+                for n in (f.gate, f.left, f.right):
+                    sides.setdefault(n, set()).add(i < k)
+    return sum(1 for n, s in sides.items()
+               if len(s) == 2 and n not in own and n not in ("VPWR", "VGND"))
+
+
 def candidates(pl: Placement, isl: Island) -> list[Placement]:
-    """The island inserted at every column boundary; narrowest (then shortest) first."""
+    """The island inserted at every column boundary; best first by width plus CROSS_NM for
+    every net that would have to cross the island, then by the island nets' span."""
     outs = [insert(pl, isl, k) for k in range(len(pl.columns) + 1)]
-    outs.sort(key=lambda p: (p.width, _wire(p)))
+    outs.sort(key=lambda p: (p.width + CROSS_NM * crossings(p), _wire(p)))
     return outs[:MAX_SPLITS]

@@ -57,12 +57,24 @@ def test_spacing_cut_caught_by_both_drc(built, cell, layer):
     assert k.count > 0, f"KLayout missed a {layer} spacing cut in {cell}"
 
 
+def _only_poly_contacts(gds, cell):
+    """Poly licons that are the only contact of their poly piece (the damage removes the
+    only contact of a node: a gate group whose poly holds two contacts stays connected)."""
+    import gdstk
+    pcs = damage.contacts_over(gds, cell, (66, 44), (66, 20))
+    c = next(c for c in gdstk.read_gds(str(gds)).cells if c.name == cell)
+    poly = gdstk.boolean([p for p in c.polygons if (p.layer, p.datatype) == (66, 20)], [], "or")
+    count = [sum(1 for x, y in pcs if p.contain((x, y))) for p in poly]
+    return [(x, y) for x, y in pcs
+            if any(p.contain((x, y)) and n == 1 for p, n in zip(poly, count))]
+
+
 @pytest.mark.parametrize("cell", all_cells())
 def test_removed_gate_contact_caught_by_lvs(built, cell):
     work = OUT / cell / "nocontact"
     work.mkdir(parents=True, exist_ok=True)
-    pcs = damage.contacts_over(built[cell], cell, (66, 44), (66, 20))
-    assert pcs, "a cell with no poly contact?"
+    pcs = _only_poly_contacts(built[cell], cell)
+    assert pcs, "a cell with no gate that has a single poly contact?"
     damage.remove_contacts(built[cell], cell, work / f"{cell}.gds", at=pcs[0])
     res = lvs(work / f"{cell}.gds", cell, CELLS / f"{cell}.spice", cell, work)
     assert not res.ok, f"LVS missed a removed poly contact in {cell}"

@@ -167,6 +167,13 @@ class CellInfo:
     wells: dict[str, str]          # supply pin -> its well/body pin (VPWR -> VPB, VGND -> VNB)
     pin_domain: dict[str, str] = field(default_factory=dict)  # signal pin -> power pin
     function_text: str = ""
+    isolation: dict | None = None  # [cell].isolation of the annotation: enable, active, clamp
+
+    @property
+    def level_shifter(self) -> bool:
+        """A data input on another power supply than the outputs'."""
+        outs = {self.related_power(o.pin) for o in self.outputs}
+        return any(self.related_power(p) not in outs for p in self.inputs)
 
     @property
     def sequential(self) -> bool:
@@ -279,7 +286,8 @@ def read_cell(name: str, cells_dir: Path = CELLS_DIR) -> CellInfo:
     for net, nd in data.get("nets", {}).items():
         if "domain" in nd and (net in inputs or net in outs_declared or net == clock):
             pin_domain[net] = nd["domain"]
-    return CellInfo(name, inputs, outputs, clock, supplies, wells, pin_domain, text)
+    return CellInfo(name, inputs, outputs, clock, supplies, wells, pin_domain, text,
+                    cell.get("isolation"))
 
 
 def subckt_ports(netlist: Path, name: str) -> list[str]:

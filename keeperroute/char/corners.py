@@ -47,3 +47,15 @@ def corner(name: str) -> Corner:
 
 
 ALL_CORNERS: tuple[str, ...] = CI_CORNERS + EXTRA_CORNERS
+
+LOW_SUPPLY_V: float = 0.95
+"""Voltage of a second (low) power supply, VDDL, at every corner: the lowest VDDL every
+two-supply cell is stated (and tested) to work at (docs/twosupply.md), so that the Liberty
+figures of the level shifters are their worst case over the stated VDDL range."""
+
+
+def supply_volts(k: Corner, supplies: dict[str, str], primary: str = "VPWR") -> dict[str, float]:
+    """Voltage of each supply pin of a cell at corner k: the primary power at the corner's
+    supply, any other power pin at LOW_SUPPLY_V, grounds at 0."""
+    return {p: (k.vdd if p == primary else LOW_SUPPLY_V) if kind == "power" else 0.0
+            for p, kind in supplies.items()}

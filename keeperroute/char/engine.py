@@ -41,7 +41,7 @@ from typing import Callable
 
 from . import spice
 from .cellinfo import CellInfo, ROOT, read_cell, subckt_ports
-from .corners import Corner, corner as parse_corner
+from .corners import Corner, corner as parse_corner, supply_volts
 from .kit import KitIndex, kit_index, standard_load
 from .spice import Copy, DeckContext, Pool, chunk, ramp_full
 
@@ -54,6 +54,9 @@ SEARCH_ROUNDS = 10
 """Bisection rounds after the bracket is found (bracket / 1024: 1.4-5 ps)."""
 SETTLE_BASE = 0.8e-9
 SETTLE_PER_F = 50e-9 / 1e-12
+SETTLE_SHIFTER = 2.0e-9
+"""Extra settling time of a level shifter's edge: at the low supply (LOW_SUPPLY_V) its
+ratioed fight takes up to about 1.2 ns at ss 125 C before the output even starts to move."""
 """Settling time allowed after an input ramp: SETTLE_BASE + 50 ns/pF x load / drive."""
 LOW_PHASE = 1.0e-9
 """Clock low (high) time before the tested edge of a constraint probe: ample for the
@@ -73,8 +76,12 @@ def settle(load: float, drive: int) -> float:
 
 
 # ----------------------------------------------------------------------------- helpers
-def _meas_delay(trig: str, tdir: str, targ: str, odir: str, td: float, mid: float) -> str:
-    return (f"trig {trig} val={mid:.6g} td={td:.6e} {tdir}=1 "
+def _meas_delay(trig: str, tdir: str, targ: str, odir: str, td: float, mid: float,
+                trig_mid: float | None = None) -> str:
+    """Delay from trig crossing trig_mid (default mid: 50 % of the input's own supply) to
+    targ crossing mid."""
+    tm = mid if trig_mid is None else trig_mid
+    return (f"trig {trig} val={tm:.6g} td={td:.6e} {tdir}=1 "
             f"targ {targ} val={mid:.6g} td={td:.6e} {odir}=1")
 
 
@@ -136,19 +143,36 @@ class Job:
     def mid(self) -> float:
         return self.corner.vdd / 2
 
+    def supply_v(self, p: str) -> float:
+        """Voltage of power pin p (the low supply of a two-supply cell: LOW_SUPPLY_V)."""
+        return self.ctx.volts.get(p, self.vdd)
+
+    def pin_v(self, pin: str) -> float:
+        """Swing of a signal pin: the voltage of its domain's supply."""
+        return self.supply_v(self.info.related_power(pin))
+
+    def other_powers(self) -> list[str]:
+        return [p for p in self.info.power_pins if p != self.info.primary_power]
+
 
 def make_job(cell: str, corner_name: str, netlist: Path, workdir: Path | None = None) -> Job:
     info = read_cell(cell)
     k = parse_corner(corner_name)
     extra = [p for p in info.power_pins if p != info.primary_power]
-    if extra or any(d != info.primary_power for d in info.pin_domain.values()):
-        raise NotImplementedError(f"{cell}: cells with a second supply are not characterised yet")
+    if extra and info.sequential:
+        raise NotImplementedError(f"{cell}: sequential cells with a second supply are not "
+                                  "characterised yet")
+    for o in info.outputs:
+        if info.related_power(o.pin) != info.primary_power:
+            raise NotImplementedError(f"{cell}: output {o.pin} on {info.related_power(o.pin)}: "
+                                      "only outputs on the primary supply are characterised")
     if info.sequential and any(o.edge != "posedge" for o in info.outputs):
         raise NotImplementedError(f"{cell}: only rising-edge flip-flops are characterised")
     ports = subckt_ports(netlist, cell)
     wd = workdir or ROOT / "build" / "char" / cell / corner_name
     ctx = DeckContext(cell, netlist, ports, k, info.all_inputs, [o.pin for o in info.outputs],
-                      info.power_pins, info.ground_pins, info.wells, wd)
+                      info.power_pins, info.ground_pins, info.wells, wd,
+                      supply_volts(k, info.supplies, info.primary_power))
     return Job(info, k, kit_index(info), ctx, standard_load(info) * 1e-12)
 
 
@@ -170,7 +194,7 @@ def comb_arc_copy(job: Job, out: str, pin: str, env: dict[str, int], sense: str,
     sharing a deck can have coinciding edges."""
     vdd, mid = job.vdd, job.mid
     r = ramp_full(slew)
-    st = settle(load, job.info.drive)
+    st = settle(load, job.info.drive) + (SETTLE_SHIFTER if job.info.level_shifter else 0.0)
     rmax = max(rmax or r, r)
     stmax = max(stmax or st, st)
     t_r = 0.1e-9 + rmax / 2
@@ -179,13 +203,14 @@ def comb_arc_copy(job: Job, out: str, pin: str, env: dict[str, int], sense: str,
     tstop = t_f + rmax / 2 + stmax
     d1 = "rise" if sense == "positive" else "fall"
     d2 = "fall" if d1 == "rise" else "rise"
-    inputs = {p: [(0.0, env[p] * vdd), (1e-9, env[p] * vdd)] for p in env}
-    inputs[pin] = spice.pwl_points(0.0, [(t_r, vdd, r), (t_f, 0.0, r)])
+    inputs = {p: [(0.0, env[p] * job.pin_v(p)), (1e-9, env[p] * job.pin_v(p))] for p in env}
+    pv = job.pin_v(pin)
+    inputs[pin] = spice.pwl_points(0.0, [(t_r, pv, r), (t_f, 0.0, r)])
     V, I, Iin = Copy.v, Copy.isup(job.info.primary_power), Copy.iin(pin)
     e1, e2 = a1 + r + st, a2 + r + st
     meas = {
-        "d1": _meas_delay(V(pin), "rise", V(out), d1, a1, mid),
-        "d2": _meas_delay(V(pin), "fall", V(out), d2, a2, mid),
+        "d1": _meas_delay(V(pin), "rise", V(out), d1, a1, mid, pv / 2),
+        "d2": _meas_delay(V(pin), "fall", V(out), d2, a2, mid, pv / 2),
         "t1": _meas_tran(V(out), d1, a1, vdd),
         "t2": _meas_tran(V(out), d2, a2, vdd),
         "q1": _integ(I, a1, e1),
@@ -195,6 +220,9 @@ def comb_arc_copy(job: Job, out: str, pin: str, env: dict[str, int], sense: str,
         "s1": _find(V(out), e1),
         "s2": _find(V(out), e2),
     }
+    for p in job.other_powers():       # charge from a second supply (VDDL) as well
+        meas[f"q1_{p.lower()}"] = _integ(Copy.isup(p), a1, e1)
+        meas[f"q2_{p.lower()}"] = _integ(Copy.isup(p), a2, e2)
     return Copy(inputs, {out: load}, meas, tstop,
                 info={"out": out, "pin": pin, "sense": sense, "slew": slew, "load": load,
                       "d1": d1})
@@ -210,6 +238,8 @@ def _edge_results(job: Job, c: Copy, res: dict) -> dict[str, dict[str, float]]:
         if (odir == "rise" and s < 0.95 * vdd) or (odir == "fall" and s > 0.05 * vdd):
             raise RuntimeError(f"{job.info.name}: output did not settle ({s:.3f} V) {c.info}")
         e = -_need(res[f"q{k}"], "charge") * vdd
+        for p in job.other_powers():
+            e -= _need(res[f"q{k}_{p.lower()}"], f"{p} charge") * job.supply_v(p)
         out[odir] = {
             "delay": _need(res[f"d{k}"], f"delay {c.info}"),
             "transition": _need(res[f"t{k}"], f"transition {c.info}"),
@@ -263,7 +293,7 @@ def char_combinational(job: Job, pool: Pool) -> dict:
     arcs_out = _merge_senses(list(arcs.values()))
     pins = {}
     for c, r in zip(capcopies, res[len(copies):]):
-        vdd = job.vdd
+        vdd = job.pin_v(c.info["pin"])
         qr = -_need(r["c1"], "pin charge rise")
         qf = _need(r["c2"], "pin charge fall")
         pins[c.info["pin"]] = {"cap_rise": qr / vdd, "cap_fall": qf / vdd}
@@ -823,10 +853,12 @@ def char_leakage(job: Job, pool: Pool) -> list[dict]:
     states = info.input_states()
     if not info.sequential:
         sess = pool.sessions[0]
-        ops = [sess.op({p: st[p] * vdd for p in order}) for st in states]
+        ops = [sess.op({p: st[p] * job.pin_v(p) for p in order}) for st in states]
         out = []
         for st, op in zip(states, ops):
-            out.append({"when": when_string(st, order), "value": op[f"I{info.primary_power}"] * vdd})
+            # leakage power: the current of every power pin times its voltage
+            val = sum(op[f"I{p}"] * job.supply_v(p) for p in info.power_pins)
+            out.append({"when": when_string(st, order), "value": val})
         return out
     clk = info.clock
     out0 = info.outputs[0]

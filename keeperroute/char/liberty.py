@@ -4,7 +4,12 @@ Units and conventions as the kit's sky130_fd_sc_hd Liberty: ns, pF, V, mA, kohm,
 internal energies in pJ (V x pF); delay thresholds 50 %, transition 20-80 %; pg_pin
 VPWR / VGND (primary) and VPB / VNB (n-well / p-well), related_power_pin /
 related_ground_pin on every signal pin; a unique cell_footprint (the cell's name) so that
-a resizer never swaps a kr_hd cell for another.  The text depends only on the results and
+a resizer never swaps a kr_hd cell for another.  Two-supply cells (level shifters): a
+pg_pin per supply (VDDL at corners.LOW_SUPPLY_V in the voltage_map, VPWR the
+std_cell_main_rail), related_power_pin VDDL on the low-domain inputs,
+is_level_shifter / level_shifter_type LH and level_shifter_data_pin; isolation cells
+is_isolation_cell and isolation_cell_enable_pin.  Input thresholds are 50 % of the pin's
+own supply.  The text depends only on the results and
 is written in a fixed order with fixed number formats: the same inputs give the same bytes.
 """
 from __future__ import annotations
@@ -13,7 +18,7 @@ import re
 from pathlib import Path
 
 from .cellinfo import CellInfo, read_cell
-from .corners import corner as parse_corner
+from .corners import corner as parse_corner, supply_volts
 from .kit import cell_body, group_body
 
 # ----------------------------------------------------------------------------- numbers
@@ -146,6 +151,12 @@ def write_cell(w: W, info: CellInfo, r: dict, area: float) -> None:
         w.close()
     w(f"area : {area:.6f};")
     w(f'cell_footprint : "{info.name}";')
+    if info.isolation:
+        w("is_isolation_cell : true;")
+    if info.level_shifter:
+        # every shifter of the library converts a low input (VDDL) up to VPWR
+        w("is_level_shifter : true;")
+        w('level_shifter_type : "LH";')
     leak = sum(x["value"] for x in r["leakage"]) / len(r["leakage"])
     w(f"cell_leakage_power : {f_nw(leak)};")
     w('driver_waveform_fall : "ramp";')
@@ -174,6 +185,8 @@ def write_cell(w: W, info: CellInfo, r: dict, area: float) -> None:
         kind = info.supplies[p]
         w.open(f'pg_pin ("{p}")')
         w(f'pg_type : "primary_{kind}";')
+        if len(info.power_pins) > 1 and p == info.primary_power:
+            w("std_cell_main_rail : true;")
         if info.wells.get(p) in ports:
             w(f'related_bias_pin : "{info.wells[p]}";')
         w(f'voltage_name : "{p}";')
@@ -203,6 +216,10 @@ def _write_input(w: W, info: CellInfo, r: dict, p: str) -> None:
     w(f"capacitance : {f_pf(cap)};")
     w(f'clock : "{"true" if p == info.clock else "false"}";')
     w('direction : "input";')
+    if info.isolation and p == info.isolation.get("enable"):
+        w("isolation_cell_enable_pin : true;")
+    if info.level_shifter and info.related_power(p) != info.primary_power:
+        w("level_shifter_data_pin : true;")
     w(f"fall_capacitance : {f_pf(pc['cap_fall'])};")
     for ip in [x for x in r.get("input_power", []) if x["pin"] == p]:
         w.open("internal_power ()")
@@ -340,8 +357,8 @@ def write_liberty(corner_name: str, results: list[dict], areas: dict[str, float]
     for r in results:
         info = read_cell(r["cell"])
         ports = _ports(info.name)
-        for p, kind in info.supplies.items():
-            volts[p] = k.vdd if kind == "power" else 0.0
+        for p, v in supply_volts(k, info.supplies, info.primary_power).items():
+            volts[p] = v
         for sup, body in info.wells.items():
             if body in ports:
                 volts.setdefault(body, k.vdd if info.supplies[sup] == "power" else 0.0)

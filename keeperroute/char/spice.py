@@ -168,6 +168,7 @@ class DeckContext:
     grounds: list[str]
     wells: dict[str, str]        # supply pin -> body pin
     workdir: Path
+    volts: dict[str, float] = field(default_factory=dict)   # power pin -> V (default vdd)
 
 
 def _port_node(ctx: DeckContext, port: str, k: int | str) -> str:
@@ -190,7 +191,8 @@ def _header(ctx: DeckContext, title: str, options: str) -> list[str]:
 
 def _slot_lines(ctx: DeckContext, k: int, inputs: dict[str, str],
                 loads: dict[str, float]) -> list[str]:
-    L = [f"v{p.lower()}_{k} {p.lower()}_{k} 0 {ctx.corner.vdd:.6g}" for p in ctx.powers]
+    L = [f"v{p.lower()}_{k} {p.lower()}_{k} 0 {ctx.volts.get(p, ctx.corner.vdd):.6g}"
+         for p in ctx.powers]
     L += [f"vin{p.lower()}_{k} {p.lower()}_{k} 0 {inputs.get(p, IDLE_PWL)}" for p in ctx.inputs]
     L.append(f"xc{k} " + " ".join(_port_node(ctx, p, k) for p in ctx.ports) + f" {ctx.cell}")
     L += [f"cl{p.lower()}_{k} {p.lower()}_{k} 0 {loads.get(p, 1e-18):.6e}" for p in ctx.outputs]

@@ -125,9 +125,9 @@ def ngspice_samples(cell: str, corner_name: str, netlist: Path, vec: Vectors
             if cur is None:                 # the first value is the initial value
                 v0 = cur = env[p]
             elif env[p] != cur:
-                pts.append((t * 1e-9, env[p] * vdd, FAST))
+                pts.append((t * 1e-9, env[p] * job.pin_v(p), FAST))
                 cur = env[p]
-        inputs[p] = spice.pwl_points((v0 or 0) * vdd, pts)
+        inputs[p] = spice.pwl_points((v0 or 0) * job.pin_v(p), pts)
     meas = {}
     for o in info.outputs:
         for i, t in enumerate(vec.samples):

@@ -82,12 +82,17 @@ sources in `cells/` are designed and simulated before layout (`tests/test_prelay
   repeated dilation), most of it in failed contact-planning and routing attempts before the
   router's local widening succeeds; far from the 2 s goal.
 - Two-supply cells: `keeperroute/island.py` lays out the VDDL island (below).
-  kr_hd__lsxc_1 (9.66 um), lsxc_2 (10.58 um), lscm_1 (11.50 um) and isols_1 (14.26 um) are
+  kr_hd__lsxc_1 (10.12 um), lsxc_2 (11.50 um) and lscm_1 (12.42 um) are in the library:
   DRC-clean (Magic full and the kit deck) between taps, in the 3x3 array and beside inv_1 and
-  dfxtp_1, and LVS-clean with VDDL a pin of its own (`keeperroute check`). They are not yet in
-  `cells/LIBRARY` only because `keeperroute.char` does not characterise a second supply yet
-  (see `lib/report.md`). lcipdcopcs_1 lays out (about 20-21 um, its flip-flop part alone is
-  16.6 um, like ipdcopcs_1) but is too wide for the latch-up reach, as the other wide flip-flops.
+  dfxtp_1, LVS-clean with VDDL a pin of its own, characterised with VDDL at 0.95 V (the
+  stated lowest VDDL; `keeperroute/char`: pg_pin per supply, is_level_shifter). isols_1
+  (14.26 um) signs off too but stays out: on its RC-extracted layout A falling takes 1.05 ns
+  (tt) / 1.20 ns (ss) to X at VDDL 0.95 V, over the bench's 1 ns "resolves" limit (the wiring
+  capacitance of the ratioed nodes, a few fF, nearly doubles the schematic's 0.49 ns); it
+  needs a faster falling path or a higher stated VDDL. lcipdcopcs_1 lays out (about 20-21 um,
+  its flip-flop part alone is 16.6 um, like ipdcopcs_1) but is too wide for the latch-up
+  reach, as the other wide flip-flops, and `keeperroute/char` does not characterise a
+  sequential cell with a second supply yet.
 
 ## Two supplies in one 2.72 um row (design rule for the VDDL island)
 

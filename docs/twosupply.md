@@ -182,10 +182,22 @@ low (at most 40 uA).
 
 ## Known limits and open problems
 - **Layout**: `keeperroute/island.py` builds the VDDL island (README, "Two supplies in one
-  2.72 um row"). lsxc_1 9.66 um, lsxc_2 10.58 um, lscm_1 11.50 um, isols_1 14.26 um pass
-  `keeperroute check` (DRC between taps, 3x3 array, beside kit cells; LVS with VDDL a pin).
-  lcipdcopcs_1 lays out at about 20-21 um (16.6 um without the island) and is too wide for
-  the 15 um latch-up reach in the array. Measured on the RC-extracted layouts: lib/report.md.
+  2.72 um row"). lsxc_1 10.12 um, lsxc_2 11.50 um, lscm_1 12.42 um, isols_1 14.26 um pass
+  `keeperroute check` (DRC taps/array/kit neighbours, LVS with VDDL a pin). lcipdcopcs_1 lays
+  out at about 20-21 um (16.6 um without the island) and is too wide for the 15 um latch-up
+  reach in the array.
+- **After layout** (`python -m bench.twosupply CELLS --layout --sweep --static`: the same
+  benches on the Magic RC extraction; figures in lib/twosupply_layout.json and
+  lib/report.md): the falling edge (A falls; AB rises through the VDDL pfet) is much slower
+  than in the schematic, because the few fF of junction and wiring capacitance on AB, N1, N2
+  are charged by currents set by VDDL: at VDDL 0.95 V, tt, t HL is 778 ps (lsxc_1), 734 ps
+  (lsxc_2), 867 ps (lscm_1), 1048 ps (isols_1) against 407-491 ps before layout (removing
+  the extracted capacitors alone brings lsxc_1 back to 474 ps). Lowest resolving VDDL
+  (tt / ss): lsxc_1 0.90 / 0.90 V, lsxc_2 0.90 / 0.90 V, lscm_1 0.95 / 0.95 V (no margin
+  left under the stated 0.95 V), isols_1 1.00 / 1.15 V: isols_1 does not resolve at its
+  stated 0.95 V after layout and is kept out of the library until its falling path is made
+  faster (or its stated VDDL raised to 1.25 V). Static currents barely move (same leakage
+  paths; the VDDL input pfet's off current with A high is 47.7 pA at tt).
 - lcipdcopcs_1 setup/hold times were not swept (bench/prelayout.py's sweep is for
   single-supply cells). The bench only checks 500 ps setup and 300 ps hold. The pulse is
   longer than in ipdcopcs_1, so the hold time is longer.

@@ -1,0 +1,40 @@
+# kr_hd__lsxc_2
+
+Low-to-high cross-coupled level shifter, X = A, drive 2..
+
+![layout of kr_hd__lsxc_2](../../build/datasheets/kr_hd__lsxc_2.png)
+
+(Layout picture: built into `build/datasheets/kr_hd__lsxc_2.png` by `make char`; not committed.)
+
+| | |
+|---|---|
+| function | `X = A` |
+| area | 31.2800 um^2 (11.50 x 2.72 um, 25 unithd sites) |
+| supplies | VPWR, VDDL, VGND, VPB, VNB |
+| load of the figures | 18.42 fF (4 x drive kit inv_1 inputs) |
+| input slew of the figures | 50 ps 10-90 % (37.5 ps 20-80 %) |
+
+## Pins
+
+| pin | direction | C tt_027C_1v80 (fF) | C ss_125C_1v60 (fF) | related power / ground |
+|---|---|---|---|---|
+| A | input | 8.89 | 8.93 | VDDL / VGND |
+| X | output | - | - | VPWR / VGND |
+
+## Truth table
+
+| A | X |
+|---|---|
+| 0 | 0 |
+| 1 | 1 |
+
+## Timing and power
+
+| figure | tt_027C_1v80 | ss_125C_1v60 |
+|---|---|---|
+| A -> X rise / fall (ps) | 277.6 / 757.9 | 313.9 / 869.3 |
+| X transition rise / fall (ps) | 130.2 / 114.4 | 151.8 / 165.7 |
+| internal energy A -> X rise / fall (fJ) | 58.2 / 4.2 | 46.3 / 4.8 |
+| leakage mean / max over states (nW) | 0.622 / 1.172 | 10.449 / 17.570 |
+
+Conditions: `docs/characterisation.md`; full tables: `lib/liberty/`.
