@@ -190,6 +190,12 @@ class CellInfo:
                 f"{i['enable']} = {on}")
 
     @property
+    def level_shifter(self) -> bool:
+        """A data input on another power supply than the outputs'."""
+        outs = {self.related_power(o.pin) for o in self.outputs}
+        return any(self.related_power(p) not in outs for p in self.inputs)
+
+    @property
     def sequential(self) -> bool:
         """An edge-triggered cell (flip-flop); a latch is not (see ``latch``)."""
         return any(o.edge for o in self.outputs)
