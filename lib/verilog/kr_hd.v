@@ -254,3 +254,99 @@ module kr_hd__isolatch_1 (
     endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module kr_hd__lsxc_1 (
+    X,
+    A
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VDDL,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output X;
+    input A;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VDDL;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+    wire pwr_ok = (VPWR === 1'b1) && (VDDL === 1'b1) && (VGND === 1'b0);
+`else
+    wire pwr_ok = 1'b1;
+`endif
+    assign X = pwr_ok ? (A) : 1'bx;
+    specify
+        (A +=> X) = (0.2365, 0.7722);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module kr_hd__lsxc_2 (
+    X,
+    A
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VDDL,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output X;
+    input A;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VDDL;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+    wire pwr_ok = (VPWR === 1'b1) && (VDDL === 1'b1) && (VGND === 1'b0);
+`else
+    wire pwr_ok = 1'b1;
+`endif
+    assign X = pwr_ok ? (A) : 1'bx;
+    specify
+        (A +=> X) = (0.2776, 0.7579);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module kr_hd__lscm_1 (
+    X,
+    A
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VDDL,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output X;
+    input A;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VDDL;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+    wire pwr_ok = (VPWR === 1'b1) && (VDDL === 1'b1) && (VGND === 1'b0);
+`else
+    wire pwr_ok = 1'b1;
+`endif
+    assign X = pwr_ok ? (A) : 1'bx;
+    specify
+        (A +=> X) = (0.4251, 0.8558);
+    endspecify
+endmodule
+`endcelldefine

@@ -1,6 +1,6 @@
 # kr_hd__lscm_1
 
-Low-to-high current-mirror level shifter, X = A..
+Low-to-high current-mirror level shifter, X = A.
 
 ![layout of kr_hd__lscm_1](../../build/datasheets/kr_hd__lscm_1.png)
 

@@ -1,6 +1,6 @@
 # kr_hd__lsxc_1
 
-Low-to-high cross-coupled level shifter, X = A..
+Low-to-high cross-coupled level shifter, X = A.
 
 ![layout of kr_hd__lsxc_1](../../build/datasheets/kr_hd__lsxc_1.png)
 

@@ -1,6 +1,6 @@
 # kr_hd__lsxc_2
 
-Low-to-high cross-coupled level shifter, X = A, drive 2..
+Low-to-high cross-coupled level shifter, X = A, drive 2.
 
 ![layout of kr_hd__lsxc_2](../../build/datasheets/kr_hd__lsxc_2.png)
 
