@@ -112,39 +112,151 @@ def fix_min_area(rects: list[Rect], width: int, tech: Tech = SKY130, row: Row = 
     return out
 
 
-def npc_shapes(rects: list[Rect], width: int, tech: Tech = SKY130, row: Row = ROW) -> list[Rect]:
-    """npc over each poly licon (licon.6), merged where two would sit closer than npc.2."""
+def split_licons(rects: list[Rect]) -> tuple[list[Rect], list[Rect]]:
+    """The licons on poly (gate contacts: inside a poly shape) and the licons on diffusion
+    (every other licon), in that order."""
     polys = [r for r in rects if r.layer == "poly"]
-    pcs = [r for r in rects if r.layer == "licon" and any(p.contains(r) for p in polys)]
+    on_poly, on_diff = [], []
+    for r in rects:
+        if r.layer == "licon":
+            (on_poly if any(p.contains(r) for p in polys) else on_diff).append(r)
+    return on_poly, on_diff
+
+
+def _bridges(a: Rect, b: Rect, wmin: int) -> list[list[Rect]]:
+    """Ways to join two npc pieces closer than npc.2 by filling only between them, without a
+    neck below npc.1 where the fill meets them: a window across the gap over the whole overlap
+    of their facing sides when that is at least npc.1 long, else a band npc.1 wide running the
+    full length of both pieces; for pieces that meet only diagonally, one stretched sideways
+    or up/down until it overlaps the other by npc.1, then such a window; the bounding box
+    last."""
+    out: list[list[Rect]] = []
+
+    def offsets(lo, hi, span_lo, span_hi):
+        """Starts of wmin-long intervals covering [lo, hi] inside [span_lo, span_hi]."""
+        res = []
+        for c in (lo, hi - wmin, (lo + hi - wmin) // 2):
+            res.append(max(span_lo, min(c, span_hi - wmin)))
+        return list(dict.fromkeys(res))
+
+    ox = min(a.x1, b.x1) - max(a.x0, b.x0)
+    oy = min(a.y1, b.y1) - max(a.y0, b.y0)
+    lo_y, hi_y = (a, b) if a.y0 <= b.y0 else (b, a)
+    lo_x, hi_x = (a, b) if a.x0 <= b.x0 else (b, a)
+    if ox > 0:
+        if ox >= wmin:
+            out.append([Rect("npc", max(a.x0, b.x0), lo_y.y1, min(a.x1, b.x1), hi_y.y0)])
+        else:
+            for c in offsets(max(a.x0, b.x0), min(a.x1, b.x1), min(a.x0, b.x0), max(a.x1, b.x1)):
+                out.append([Rect("npc", c, min(a.y0, b.y0), c + wmin, max(a.y1, b.y1))])
+    elif oy > 0:
+        if oy >= wmin:
+            out.append([Rect("npc", lo_x.x1, max(a.y0, b.y0), hi_x.x0, min(a.y1, b.y1))])
+        else:
+            for c in offsets(max(a.y0, b.y0), min(a.y1, b.y1), min(a.y0, b.y0), max(a.y1, b.y1)):
+                out.append([Rect("npc", min(a.x0, b.x0), c, max(a.x1, b.x1), c + wmin)])
+    else:
+        for s, t in ((a, b), (b, a)):
+            if s.w >= wmin and s.h >= wmin and t.w >= wmin and t.h >= wmin:
+                # stretch s sideways until it overlaps t by wmin, then close the vertical gap
+                if s.x1 <= t.x0:
+                    ext = Rect("npc", s.x1, s.y0, t.x0 + wmin, s.y1)
+                else:
+                    ext = Rect("npc", t.x1 - wmin, s.y0, s.x0, s.y1)
+                for w in _bridges(Rect("npc", min(s.x0, ext.x0), s.y0, max(s.x1, ext.x1), s.y1),
+                                  t, wmin):
+                    out.append([ext] + w)
+                # or up/down until it overlaps t by wmin, then close the sideways gap
+                if s.y1 <= t.y0:
+                    ext = Rect("npc", s.x0, s.y1, s.x1, t.y0 + wmin)
+                else:
+                    ext = Rect("npc", s.x0, t.y1 - wmin, s.x1, s.y0)
+                for w in _bridges(Rect("npc", s.x0, min(s.y0, ext.y0), s.x1, max(s.y1, ext.y1)),
+                                  t, wmin):
+                    out.append([ext] + w)
+    out.append([Rect("npc", min(a.x0, b.x0), min(a.y0, b.y0), max(a.x1, b.x1), max(a.y1, b.y1))])
+    return [[r for r in c if r.w > 0 and r.h > 0] for c in out]
+
+
+def _joined(a: Rect, b: Rect) -> bool:
+    """Overlapping, or sharing a stretch of edge (one polygon without a pinch)."""
+    ox = min(a.x1, b.x1) - max(a.x0, b.x0)
+    oy = min(a.y1, b.y1) - max(a.y0, b.y0)
+    return (ox > 0 and oy >= 0) or (oy > 0 and ox >= 0)
+
+
+def npc_shapes(rects: list[Rect], width: int, tech: Tech = SKY130, row: Row = ROW) -> list[Rect]:
+    """npc over each poly licon (licon.6). Two pieces closer than npc.2 are joined by a bridge
+    across the gap between them only (`_bridges`), never by a box that could reach over the
+    diffusion beside a contact: each bridge keeps licon.4 from every diffusion licon. Raises
+    StageError (with the spot, so the caller can widen there) if no bridge can."""
+    on_poly, on_diff = split_licons(rects)
     e = tech.npc_encl_pcon.value
-    boxes = [Rect("npc", r.x0 - e, r.y0 - e, r.x1 + e, r.y1 + e) for r in pcs]
-    merged = True
-    while merged:
-        merged = False
-        for i in range(len(boxes)):
-            for j in range(i + 1, len(boxes)):
-                if gap(boxes[i], boxes[j]) < tech.npc_space.value:
-                    a, b = boxes[i], boxes[j]
-                    boxes[i] = Rect("npc", min(a.x0, b.x0), min(a.y0, b.y0), max(a.x1, b.x1), max(a.y1, b.y1))
-                    del boxes[j]
-                    merged = True
-                    break
-            if merged:
-                break
+    sp = tech.npc_space.value
+    keep = tech.licon_space_npc.value
+    wmin = tech.npc_width.value
     # npc within npc.2 of a cell edge runs to the edge, to merge with a neighbour's npc there,
     # and covers the row's poly-contact band, where the kit's cells put theirs (npc.1 at the seam)
-    sp = tech.npc_space.value
     band0 = row.pcon_y - tech.licon.value // 2 - e
     band1 = row.pcon_y + tech.licon.value // 2 + e
-    out = []
-    for b in boxes:
-        x0 = 0 if b.x0 < sp else b.x0
-        x1 = width if width - b.x1 < sp else b.x1
-        y0, y1 = b.y0, b.y1
-        if x0 == 0 or x1 == width:
-            y0, y1 = min(y0, band0), max(y1, band1)
+    out: list[Rect] = []
+    for r in on_poly:
+        x0, y0, x1, y1 = r.x0 - e, r.y0 - e, r.x1 + e, r.y1 + e
+        if x0 < sp:
+            x0, y0, y1 = 0, min(y0, band0), max(y1, band1)
+        if width - x1 < sp:
+            x1, y0, y1 = width, min(y0, band0), max(y1, band1)
         out.append(Rect("npc", x0, y0, x1, y1))
-    return out
+
+    def clear(r: Rect) -> bool:
+        return r.x0 >= 0 and r.x1 <= width and all(gap(r, d) >= keep for d in on_diff)
+
+    # pieces: groups of boxes joined by overlap or a common stretch of edge; the two closest
+    # pieces closer than npc.2 are bridged, until none is (each bridge joins two pieces, so at
+    # most len(boxes) - 1 bridges)
+    pieces = [[r] for r in out]
+
+    def fuse(ps):
+        merged = True
+        while merged:
+            merged = False
+            for i in range(len(ps)):
+                for j in range(i + 1, len(ps)):
+                    if any(_joined(a, b) for a in ps[i] for b in ps[j]):
+                        ps[i] = ps[i] + ps.pop(j)
+                        merged = True
+                        break
+                if merged:
+                    break
+        return ps
+
+    pieces = fuse(pieces)
+    while True:
+        best = None
+        for i in range(len(pieces)):
+            for j in range(i + 1, len(pieces)):
+                for a in pieces[i]:
+                    for b in pieces[j]:
+                        g = gap(a, b)
+                        if g < sp and (best is None or g < best[0]):
+                            best = (g, a, b, i, j)
+        if best is None:
+            break
+        _, a, b, i, j = best
+        ok = [c for c in _bridges(a, b, wmin) if all(clear(r) for r in c)]
+        if not ok:
+            from .errors import StageError
+            err = StageError("finish", f"npc over the gate contacts at x={a.cx} and "
+                             f"x={b.cx} cannot be joined ({tech.npc_space.name}) without "
+                             f"coming within {keep} nm ({tech.licon_space_npc.name}) of "
+                             f"a diffusion contact")
+            err.hot_x = [(a.cx + b.cx) // 2]
+            raise err
+        pieces[i] = pieces[i] + pieces.pop(j) + min(ok, key=lambda c: sum(r.area for r in c))
+        pieces = fuse(pieces)
+    out = [r for p in pieces for r in p]
+    polys = gdstk.boolean([gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1)) for r in out], [], "or")
+    return [br for p in polys for br in poly_to_rects(p.points, "npc", None)]
 
 
 def hvtp_shapes(rects: list[Rect], hvt_gates: list[Rect], width: int,

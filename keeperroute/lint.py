@@ -111,33 +111,22 @@ def _erode(m, a: int, b: int):
     return ~_box_any(~m, a, b)
 
 
-def _holes(m, g: int, min_area: int):
-    """(x, y, x1, y1) pixel boxes of enclosed holes smaller than min_area nm^2."""
-    import numpy as np
-    free = ~m
-    reach = np.zeros_like(m)
-    reach[0, :], reach[-1, :], reach[:, 0], reach[:, -1] = free[0, :], free[-1, :], free[:, 0], free[:, -1]
-    while True:
-        new = _box_any(reach, 1, 1) & free
-        if new.sum() == reach.sum():
-            break
-        reach = new
-    holes = free & ~reach
+def _holes(rs: list[Rect], frame, g: int, min_area: int):
+    """(x, y, x1, y1) pixel boxes of the enclosed holes smaller than min_area nm^2, from
+    polygons: the free parts of the frame that do not reach its border are the holes (exact on
+    the 5 nm grid; the raster flood fill this replaces took minutes on a flip-flop)."""
+    x0, y0, x1, y1 = frame
+    metal = gdstk.boolean([gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1)) for r in rs], [], "or")
+    free = gdstk.boolean(gdstk.rectangle((x0, y0), (x1, y1)), metal, "not")
     out = []
-    while holes.any():
-        seed = np.zeros_like(m)
-        i, j = np.argwhere(holes)[0]
-        seed[i, j] = True
-        while True:
-            new = _box_any(seed, 1, 1) & holes
-            if new.sum() == seed.sum():
-                break
-            seed = new
-        if seed.sum() * g * g < min_area:
-            ij = np.argwhere(seed)
-            out.append((*ij.min(axis=0), *(ij.max(axis=0) + 1)))
-        holes &= ~seed
-    return out
+    for p in free:
+        (a, b), (c, d) = p.bounding_box()
+        if a <= x0 or b <= y0 or c >= x1 or d >= y1:
+            continue          # reaches the border: outside, not a hole
+        if p.area() < min_area:
+            out.append((int(round(a - x0)) // g, int(round(b - y0)) // g,
+                        int(round(c - x0)) // g, int(round(d - y0)) // g))
+    return sorted(out)
 
 
 def _raster_checks(rs: list[Rect], w: int, s: int, g: int, hole_area: int | None = None):
@@ -167,7 +156,7 @@ def _raster_checks(rs: list[Rect], w: int, s: int, g: int, hole_area: int | None
         i, j = np.argwhere(notch)[0]
         out.append(("s", (int(x0 + i * g), int(y0 + j * g))))
     if hole_area:
-        for i0, j0, i1, j1 in _holes(m, g, hole_area):
+        for i0, j0, i1, j1 in _holes(rs, (x0, y0, x1, y1), g, hole_area):
             out.append(("h", (int(x0 + (i0 + i1) // 2 * g), int(y0 + (j0 + j1) // 2 * g)),
                         (int(x0 + i0 * g), int(y0 + j0 * g), int(x0 + i1 * g), int(y0 + j1 * g))))
     return out

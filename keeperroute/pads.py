@@ -14,6 +14,8 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+import numpy as np
+
 from .devices import poly_contact
 from .errors import StageError
 from .geom import Rect, dump, gap
@@ -180,63 +182,46 @@ class Planner:
                            hot_x=[g.rect.cx])
         # left to right: contacts only clash with near neighbours, so backtracking stays local
         order = sorted(range(len(gates)), key=lambda k: (gates[k].rect.cx, len(cands[k])))
+        conf = self._conflicts(gates, cands)
         chosen: dict[int, Choice] = {}
-        placed: list[Rect] = []
         steps = [0]
-
-        diff_licons = [r for r in self.fixed if r.layer == "licon"]
-
-        def npc_box(r: Rect) -> Rect:
-            e = self.t.npc_encl_pcon.value
-            return Rect("npc", r.x0 - e, r.y0 - e, r.x1 + e, r.y1 + e)
-
-        def npc_ok(c: Choice) -> bool:
-            """finish.npc_shapes merges npc boxes closer than npc.2 into their bounding box;
-            that box must keep licon.4 from every diffusion licon."""
-            mine = [npc_box(s) for s in c.shapes if s.layer == "licon"]
-            for a in mine:
-                for o in placed:
-                    if o.layer != "licon":
-                        continue
-                    b = npc_box(o)
-                    if gap(a, b) >= self.t.npc_space.value:
-                        continue
-                    m = Rect("npc", min(a.x0, b.x0), min(a.y0, b.y0), max(a.x1, b.x1), max(a.y1, b.y1))
-                    if any(gap(m, d) < self.t.licon_space_npc.value
-                           for d in self._near(m, diff_licons)):
-                        return False
-            return True
-
-        def ok(c: Choice) -> bool:
-            for s in c.shapes:
-                if self._clash(s, self._near(s, placed)):
-                    return False
-            return npc_ok(c)
-
         deepest = [0]
+        # live[k]: candidates of gate k still compatible with every choice made so far
+        live = [np.ones(len(c), dtype=bool) for c in cands]
 
         def dfs(k: int) -> bool:
             deepest[0] = max(deepest[0], k)
             if k == len(order):
                 return True
             gi = order[k]
-            for c in cands[gi]:
+            for ci in np.nonzero(live[gi])[0].tolist():
                 steps[0] += 1
                 if steps[0] > MAX_STEPS:
                     return False
-                if ok(c):
-                    chosen[gi] = c
-                    placed.extend(c.shapes)
-                    # forward check: the next gates must keep at least one legal contact
-                    if all(any(ok(c2) for c2 in cands[order[k2]])
-                           for k2 in range(k + 1, min(k + 3, len(order)))) and dfs(k + 1):
+                # forward check: every later gate near this one keeps a legal contact
+                saved = []
+                dead = False
+                for gj, m in conf[gi].items():
+                    if gj in chosen:
+                        continue
+                    new = live[gj] & ~m[ci]
+                    saved.append((gj, live[gj]))
+                    live[gj] = new
+                    if not new.any():
+                        dead = True
+                        break
+                if not dead:
+                    chosen[gi] = cands[gi][ci]
+                    if dfs(k + 1):
                         return True
-                    del placed[len(placed) - len(c.shapes):]
                     del chosen[gi]
+                for gj, old in reversed(saved):
+                    live[gj] = old
             return False
 
         if not dfs(0):
             stuck = gates[order[min(deepest[0], len(order) - 1)]]
+            placed = [s for c in chosen.values() for s in c.shapes]
             self._fail(f"no conflict-free set of gate contacts within {MAX_STEPS} trials "
                        f"({len(gates)} gate groups; stuck at {stuck.net} x={stuck.rect.cx})",
                        placed, hot_x=[stuck.rect.cx])
@@ -244,6 +229,54 @@ class Planner:
         if bars:   # the joining bars travel with the first contact
             out[0] = Choice(out[0].shapes + bars, out[0].li, out[0].cost)
         return out
+
+    def _conflicts(self, gates: list[Gate], cands: list[list[Choice]]):
+        """conf[i][j][a, b]: candidate a of gate group i clashes with candidate b of group j
+        (the same spacing tests as _clash, for all pairs of near groups at once)."""
+        t = self.t
+        sp = {"poly": t.poly_space.value, "li1": t.li_space.value, "licon": t.licon_space.value}
+        arr = []
+        for cs in cands:
+            per = {}
+            for L in sp:
+                k = max(1, max(sum(1 for s in c.shapes if s.layer == L) for c in cs))
+                a = np.full((len(cs), k, 4), np.nan)
+                for ci, c in enumerate(cs):
+                    for si, s in enumerate([s for s in c.shapes if s.layer == L]):
+                        a[ci, si] = (s.x0, s.y0, s.x1, s.y1)
+                per[L] = a
+            arr.append(per)
+        box = []
+        for cs in cands:
+            sh = [s for c in cs for s in c.shapes]
+            box.append((min(s.x0 for s in sh), max(s.x1 for s in sh)))
+        reach = max(sp.values())
+        conf: list[dict[int, np.ndarray]] = [dict() for _ in cands]
+        for i in range(len(cands)):
+            for j in range(i + 1, len(cands)):
+                if box[j][0] - box[i][1] >= reach or box[i][0] - box[j][1] >= reach:
+                    continue
+                same = gates[i].net == gates[j].net
+                m = np.zeros((len(cands[i]), len(cands[j])), dtype=bool)
+                for L, s_ in sp.items():
+                    A = arr[i][L][:, :, None, None, :]
+                    B = arr[j][L][None, None, :, :, :]
+                    dx = np.maximum(0, np.maximum(A[..., 0] - B[..., 2], B[..., 0] - A[..., 2]))
+                    dy = np.maximum(0, np.maximum(A[..., 1] - B[..., 3], B[..., 1] - A[..., 3]))
+                    g = np.hypot(dx, dy)
+                    with np.errstate(invalid="ignore"):
+                        bad = g < s_
+                        if same:   # one net: touching shapes are one piece (contacts coincide)
+                            if L == "licon":
+                                eq = np.all(A == B, axis=-1)
+                                bad &= ~eq
+                            else:
+                                bad &= ~(g == 0)
+                    m |= bad.any(axis=(1, 3))
+                if m.any():
+                    conf[i][j] = m
+                    conf[j][i] = m.T
+        return conf
 
     def _fail(self, msg, placed, hot_x=None):
         import os

@@ -11,7 +11,6 @@ from .cellgen import Cell, build_devices, route_cell
 from .errors import StageError
 from .finish import add_pins, base_layers, fill_gaps, fix_min_area, hvtp_shapes, npc_shapes
 from .fold import fold
-from .geom import gap
 from .lint import repair
 from .netlist import Subckt, read_subckt
 from .pads import plan_contacts
@@ -55,17 +54,22 @@ def synthesise(name: str, cells_dir: Path = CELLS, tech: Tech = SKY130, row: Row
             except StageError as e:
                 err = e
                 continue
+            t0 = time.perf_counter()
             pl = place(fingers, pins, ann.matched, tech, row, extra)
+            _trace(f"{name}: extra={extra} limit={limit}: placed, width={pl.width} "
+                   f"({time.perf_counter() - t0:.1f} s)")
             widen: dict[int, int] = {}
             for _ in range(WIDEN_TRIES + 1):
+                t0 = time.perf_counter()
                 try:
                     cell = _layout(name, pl, ann, tech, row)
-                    _trace(f"{name}: extra={extra} limit={limit} width={pl.width}: ok")
+                    _trace(f"{name}: extra={extra} limit={limit} width={pl.width}: ok "
+                           f"({time.perf_counter() - t0:.1f} s)")
                     return cell
                 except StageError as e:
                     err = e
                     _trace(f"{name}: extra={extra} limit={limit} width={pl.width}: {e.stage} "
-                           f"{str(e)[:100]}")
+                           f"({time.perf_counter() - t0:.1f} s) {str(e)[:100]}")
                     hot = getattr(e, "hot_x", None)
                     if not hot:
                         break
@@ -108,14 +112,6 @@ def _layout(name: str, pl, ann: Annotation, tech: Tech, row: Row) -> Cell:
             gr = [r for r in dev.rects if r.layer == "diff" and r.x0 == c.x and r.net == "p"]
             (hvt_gates if c.p.model.endswith("_hvt") else lvt_gates).extend(gr)
     npc = npc_shapes(rects, pl.width, tech, row)
-    polys = [r for r in rects if r.layer == "poly"]
-    diff_licons = [r for r in rects if r.layer == "licon" and not any(p.contains(r) for p in polys)]
-    near = [d for d in diff_licons for b in npc if gap(b, d) < tech.licon_space_npc.value]
-    if near:   # merged npc reached a diffusion contact: try the next option
-        err = StageError("finish", f"{name}: npc within {tech.licon_space_npc.name} of the "
-                         f"diffusion contact at x={near[0].cx} y={near[0].cy}")
-        err.hot_x = [d.cx for d in near]
-        raise err
     rects += npc + hvtp_shapes(rects, hvt_gates, pl.width, tech, lvt_gates)
     rects += base_layers(pl.width, tech, row)
     cell = Cell(name, pl.width, rects, placement=pl, route_lengths=res.lengths)

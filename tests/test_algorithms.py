@@ -203,3 +203,29 @@ def test_lint_catches_a_small_met1_hole_and_repair_fills_it():
     assert [v.rule for v in lint(ring)] == ["m1.7"]
     fixed, left = repair(ring)
     assert left == [] and len(fixed) == len(ring) + 1
+
+
+# ---------------------------------------------------------------- finishing layers
+def _pcon(x, y, net="G"):
+    """A gate contact: poly pad with its licon (centre x, y)."""
+    return [Rect("poly", x - 135, y - 165, x + 135, y + 165, net),
+            Rect("licon", x - 85, y - 85, x + 85, y + 85, net)]
+
+
+def test_npc_join_keeps_off_diffusion_contacts():
+    """Two staggered gate contacts closer than npc.2: their npc is joined across the gap
+    only; a bounding box would reach the diffusion contact under the upper one's left side."""
+    from keeperroute.finish import npc_shapes, split_licons
+    import gdstk
+    rects = _pcon(1000, 1000) + _pcon(1450, 1300)
+    diff_licon = Rect("licon", 915, 1560, 1085, 1730, "D")   # over the lower contact's column
+    rects += [Rect("diff", 800, 1500, 1200, 2400, "p"), diff_licon]
+    on_poly, on_diff = split_licons(rects)
+    assert len(on_poly) == 2 and on_diff == [diff_licon]
+    npc = npc_shapes(rects, 3000)
+    assert all(gap(n, diff_licon) >= SKY130.licon_space_npc.value for n in npc)
+    polys = gdstk.boolean([gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1)) for r in npc], [], "or")
+    assert len(polys) == 1            # joined: no gap below npc.2 is left between them
+    for lic in on_poly:               # licon.6 enclosure kept
+        e = SKY130.npc_encl_pcon.value
+        assert polys[0].contain(lic.x0 - e, lic.y0 - e) and polys[0].contain(lic.x1 + e, lic.y1 + e)
