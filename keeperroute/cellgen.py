@@ -141,7 +141,8 @@ def _contact(p: Prim, terms, tech, cx, y0, y1, net, kind, rails, row):
 
 
 def route_cell(name: str, pl: Placement, dev: Prim, terms, ann: Annotation,
-               tech: Tech = SKY130, row: Row = ROW, forbid: dict | None = None):
+               tech: Tech = SKY130, row: Row = ROW, forbid: dict | None = None,
+               stall_iters: int | None = None):
     g = tech.grid.value
     # router columns: the centres of the li1 terminals first (exact access, no slivers), then
     # gate lines, midpoints and the block's li1 tracks where they are not crowding those
@@ -160,7 +161,7 @@ def route_cell(name: str, pl: Placement, dev: Prim, terms, ann: Annotation,
     rt = Router(tech, row, pl.width, dev.rects + rail_shapes(pl.width, tech, row), dict(terms),
                 sorted(xs), ann.roles, aggressors, cell=name,
                 pins=set(ann.inputs + ann.outputs + ([ann.clock] if ann.clock else [])),
-                forbid=forbid)
+                forbid=forbid, stall_iters=stall_iters)
     return rt.route()
 
 

@@ -212,8 +212,8 @@ def npc_shapes(rects: list[Rect], width: int, tech: Tech = SKY130, row: Row = RO
         return r.x0 >= 0 and r.x1 <= width and all(gap(r, d) >= keep for d in on_diff)
 
     # pieces: groups of boxes joined by overlap or a common stretch of edge; the two closest
-    # pieces closer than npc.2 are bridged, until none is (each bridge joins two pieces, so at
-    # most len(boxes) - 1 bridges)
+    # pieces closer than npc.2, or two shapes of one piece with an unfilled notch between
+    # them, are bridged, until none is (at most 8 bridges per box)
     pieces = [[r] for r in out]
 
     def fuse(ps):
@@ -230,16 +230,39 @@ def npc_shapes(rects: list[Rect], width: int, tech: Tech = SKY130, row: Row = RO
                     break
         return ps
 
+    def notch(a: Rect, b: Rect, piece: list[Rect]) -> bool:
+        """Two shapes of one piece closer than npc.2 with the space between them not filled
+        by the piece: a notch. Corners level in x (or y) leave a line between them: a notch
+        only if the piece fills neither side of it."""
+        x0, x1 = sorted((min(a.x1, b.x1), max(a.x0, b.x0)))
+        y0, y1 = sorted((min(a.y1, b.y1), max(a.y0, b.y0)))
+        cover = [gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1)) for r in piece]
+
+        def open_(xa, ya, xb, yb):
+            return any(p.area() > 0 for p in
+                       gdstk.boolean(gdstk.rectangle((xa, ya), (xb, yb)), cover, "not"))
+        if x1 == x0 and y1 == y0:
+            return False
+        if x1 == x0:
+            return open_(x0 - 1, y0, x0, y1) and open_(x0, y0, x0 + 1, y1)
+        if y1 == y0:
+            return open_(x0, y0 - 1, x1, y0) and open_(x0, y0, x1, y0 + 1)
+        return open_(x0, y0, x1, y1)
+
+    skip: set[tuple[Rect, Rect]] = set()
     pieces = fuse(pieces)
-    while True:
+    for _ in range(8 * len(out) + 8):
         best = None
         for i in range(len(pieces)):
-            for j in range(i + 1, len(pieces)):
-                for a in pieces[i]:
-                    for b in pieces[j]:
+            for j in range(i, len(pieces)):
+                for ai, a in enumerate(pieces[i]):
+                    for b in (pieces[j][ai + 1:] if i == j else pieces[j]):
                         g = gap(a, b)
-                        if g < sp and (best is None or g < best[0]):
-                            best = (g, a, b, i, j)
+                        if not g < sp or (best is not None and g >= best[0]):
+                            continue
+                        if i == j and ((a, b) in skip or g == 0 or not notch(a, b, pieces[i])):
+                            continue
+                        best = (g, a, b, i, j)
         if best is None:
             break
         _, a, b, i, j = best
@@ -252,8 +275,17 @@ def npc_shapes(rects: list[Rect], width: int, tech: Tech = SKY130, row: Row = RO
                              f"a diffusion contact")
             err.hot_x = [(a.cx + b.cx) // 2]
             raise err
-        pieces[i] = pieces[i] + pieces.pop(j) + min(ok, key=lambda c: sum(r.area for r in c))
+        add = min(ok, key=lambda c: sum(r.area for r in c))
+        if i == j:
+            skip.add((a, b))     # one try per notch
+            pieces[i] = pieces[i] + add
+        else:
+            pieces[i] = pieces[i] + pieces.pop(j) + add
         pieces = fuse(pieces)
+    else:
+        from .errors import StageError
+        raise StageError("finish", f"npc pieces still closer than {tech.npc_space.name} after "
+                         f"{8 * len(out) + 8} bridges")
     out = [r for p in pieces for r in p]
     polys = gdstk.boolean([gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1)) for r in out], [], "or")
     return [br for p in polys for br in poly_to_rects(p.points, "npc", None)]

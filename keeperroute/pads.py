@@ -179,7 +179,7 @@ class Planner:
         for g, c in zip(gates, cands):
             if not c:
                 self._fail(f"gate {g.net} at x={g.rect.cx} has no legal contact position", [],
-                           hot_x=[g.rect.cx])
+                           hot_x=[g.rect.cx], gate=g.net)
         # left to right: contacts only clash with near neighbours, so backtracking stays local
         order = sorted(range(len(gates)), key=lambda k: (gates[k].rect.cx, len(cands[k])))
         conf = self._conflicts(gates, cands)
@@ -278,7 +278,7 @@ class Planner:
                     conf[j][i] = m.T
         return conf
 
-    def _fail(self, msg, placed, hot_x=None):
+    def _fail(self, msg, placed, hot_x=None, gate=None):
         import os
         os.makedirs(self.dump_dir, exist_ok=True)
         p = dump(self.fixed + placed, f"{self.dump_dir}/{self.cell}.pads.json",
@@ -286,6 +286,7 @@ class Planner:
                             for g in self.gates]})
         err = StageError("pads", f"{self.cell}: {msg}", p)
         err.hot_x = hot_x or []   # where the caller may widen the cell
+        err.gate = gate           # set when one gate has no contact position at all
         raise err
 
 

@@ -142,13 +142,23 @@ class Placement:
     shared: dict[str, set[int]] = field(default_factory=dict)
     breaks: dict[str, int] = field(default_factory=dict)
     splits: int = 0
+    hvt_share: bool = True   # keepers may share diffusion with pfet_01v8 (see _can_share)
 
     def row(self, kind: str) -> list[tuple[int, Finger]]:
         return [(i, c.finger(kind)) for i, c in enumerate(self.columns) if c.finger(kind)]
 
 
-def _can_share(a: Finger | None, b: Finger | None) -> bool:
-    return a is not None and b is not None and a.right == b.left and a.model == b.model
+def _base_model(f: Finger) -> str:
+    return f.model[:-4] if f.model.endswith("_hvt") else f.model
+
+
+def _can_share(a: Finger | None, b: Finger | None, hvt_share: bool = True) -> bool:
+    """Consecutive fingers share diffusion on a common net; with hvt_share a keeper
+    (pfet_01v8_hvt) may share with a pfet_01v8 (its hvtp then ends between the two gates:
+    see layout_x), else only fingers of one model share."""
+    if a is None or b is None or a.right != b.left:
+        return False
+    return _base_model(a) == _base_model(b) if hvt_share else a.model == b.model
 
 
 def split_fits(wn: int, wp: int, tech: Tech = SKY130, row: Row = ROW) -> bool:
@@ -303,7 +313,8 @@ def needs_contact(net: str, count: dict[str, int], pins: set[str]) -> bool:
 
 
 def layout_x(cols: list[Column], pins: set[str], tech: Tech = SKY130, row: Row = ROW,
-             extra: int = 0, widen: dict[int, int] | None = None) -> Placement:
+             extra: int = 0, widen: dict[int, int] | None = None,
+             hvt_share: bool = True) -> Placement:
     """Give each gate an x; consecutive fingers of a row share diffusion where the nets allow.
 
     extra: nm added to every gate-to-gate gap; widen: nm added before column i only (the
@@ -324,6 +335,7 @@ def layout_x(cols: list[Column], pins: set[str], tech: Tech = SKY130, row: Row =
     nocontact_gap = tech.poly_space.value
     break_gap = 2 * end + tech.diff_space.value
     step_gap = tech.diff_ext_gate.value + tech.poly_space_diff.value
+    hvt_gap = tech.hvtp_encl_gate.value + tech.hvtp_space_pfet.value
     shared: dict[str, set[int]] = {"n": set(), "p": set()}
     breaks = {"n": 0, "p": 0}
     last: dict[str, tuple[int, Finger] | None] = {"n": None, "p": None}
@@ -346,10 +358,12 @@ def layout_x(cols: list[Column], pins: set[str], tech: Tech = SKY130, row: Row =
                 continue
             j, g = lst
             prev = cols[j]
-            if j == i - 1 and _can_share(g, f):
+            if j == i - 1 and _can_share(g, f, hvt_share):
                 gapv = contact_gap if needs_contact(f.left, cnt, pins) else nocontact_gap
                 if g.w != f.w:   # stepped diffusion: poly.7 past the wide gate + poly.4
                     gapv = max(gapv, step_gap)
+                if g.model != f.model:   # hvtp edge between: hvtp.3 past the keeper, hvtp.4
+                    gapv = max(gapv, hvt_gap)
                 shared[kind].add(i)
             else:
                 gapv = break_gap
@@ -366,7 +380,7 @@ def layout_x(cols: list[Column], pins: set[str], tech: Tech = SKY130, row: Row =
     for c in cols:
         c.x += shift
     splits = sum(1 for c in cols if c.n and c.p and not c.through)
-    return Placement(cols, width, shared, breaks, splits)
+    return Placement(cols, width, shared, breaks, splits, hvt_share)
 
 
 def _score(pl: Placement) -> tuple:
@@ -434,7 +448,7 @@ def _orients(u: Column):
                          u.p.flipped() if (u.p and fp) else u.p, l=u.l)
 
 
-def greedy_chain(units: list[Column], rng: random.Random) -> list[Column]:
+def greedy_chain(units: list[Column], rng: random.Random, hvt_share: bool = True) -> list[Column]:
     """Build the column order unit by unit: prefer a unit that continues the diffusion of
     both rows, then one row, then the one with most nets in common with the last few columns
     (keeps each logic stage together); random tie-breaks make restarts differ."""
@@ -455,7 +469,7 @@ def greedy_chain(units: list[Column], rng: random.Random) -> list[Column]:
                 sc = 0.0
                 for kind in ("n", "p"):
                     f, g = o.finger(kind), last[kind]
-                    if f is not None and g is not None and _can_share(g, f):
+                    if f is not None and g is not None and _can_share(g, f, hvt_share):
                         sc += 3.0
                     elif f is not None and g is not None:
                         sc -= 1.0
@@ -510,10 +524,11 @@ def merge_splits(cols: list[Column], tech: Tech = SKY130, row: Row = ROW) -> lis
 
 def place(fingers: list[Finger], pins: set[str], matched=(), tech: Tech = SKY130,
           row: Row = ROW, extra: int = 0, starts: int = STARTS, steps: int = STEPS,
-          seed: int = 1) -> Placement:
+          seed: int = 1, hvt_share: bool = True) -> Placement:
     """Minimum trail covers of both rows, their order and direction improved by hill climbing
     from `starts` random starts of `steps` moves each (the search bound), every candidate
-    aligned into columns and scored by density, width, wire length and splits."""
+    aligned into columns and scored by density, width, wire length and splits. hvt_share: a
+    keeper may share diffusion with a pfet_01v8 (hvtp.3 + hvtp.4 between their gates)."""
     rng = random.Random(seed)
     ns = [f for f in fingers if f.kind == "n"]
     ps = [f for f in fingers if f.kind == "p"]
@@ -522,7 +537,7 @@ def place(fingers: list[Finger], pins: set[str], matched=(), tech: Tech = SKY130
 
     def evaluate(tn, tp):
         cols = _mirror_matched(align(_flatten(tn), _flatten(tp), tech, row), list(matched))
-        pl = layout_x(cols, pins, tech, row, extra)
+        pl = layout_x(cols, pins, tech, row, extra, hvt_share=hvt_share)
         return _score(pl), pl
 
     best = None
@@ -532,14 +547,14 @@ def place(fingers: list[Finger], pins: set[str], matched=(), tech: Tech = SKY130
         out = None
         for c in (us, merge_splits(us, tech, row)):
             cc = _mirror_matched([Column(x.n, x.p, l=x.l) for x in c], list(matched))
-            pl = layout_x(cc, pins, tech, row, extra)
+            pl = layout_x(cc, pins, tech, row, extra, hvt_share=hvt_share)
             sc = _score(pl)
             if out is None or sc < out[0]:
                 out = (sc, pl)
         return out
 
     chains = sorted((eval_units(ch)[0], k, ch) for k, ch in
-                    enumerate(greedy_chain(units, rng) for _ in range(CHAINS)))
+                    enumerate(greedy_chain(units, rng, hvt_share) for _ in range(CHAINS)))
     for sc0, _, ch in chains[:CHAIN_KEEP]:   # the best chains, improved by local moves
         cur, pl = eval_units(ch)
         for _ in range(CHAIN_STEPS):

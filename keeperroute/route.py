@@ -13,7 +13,8 @@ Device geometry is a hard obstacle. Routed wires are soft: nets are routed by ne
 congestion (PathFinder): each net is connected terminal by terminal with a multi-source A* that
 may pass where other nets' wires are, at a price that grows with each iteration and with the
 history of the spot; nets in conflict are ripped up and rerouted until no two nets come within
-spacing (at most MAX_ITERS iterations), else a clear error with a dump of the state.
+spacing (at most MAX_ITERS iterations, and no more than STALL_ITERS without fewer nets in
+conflict), else a clear error with a dump of the state.
 
 Roles: `dynamic` nets are routed first, on li1 (met1 costs 3x, poly 6x), by the shortest path;
 `keeper` and `reduced-swing` nets pay to pass beside aggressor nets (the clock, the pulse);
@@ -34,6 +35,8 @@ from .tech import Row, Tech
 
 LAYERS = ("li1", "met1")   # poly is placed by pads.py and is an obstacle here
 MAX_ITERS = 40
+STALL_ITERS = 10  # give up early when the fewest conflicting nets has not dropped for this many
+# (the caller may grant the full MAX_ITERS: synth does for its first, proven option)
 HIST_NM = 150.0   # price of one unit of congestion history, in nm of wire
 PRES_NM = 300.0
 NEAR_OWN_NM = 3000.0
@@ -51,7 +54,8 @@ class Router:
     def __init__(self, tech: Tech, row: Row, width: int, shapes: list[Rect],
                  terminals: dict[str, list[Rect]], xs: list[int], roles: dict[str, str],
                  aggressors: set[str], dump_dir: str = "build/dumps", cell: str = "cell",
-                 pins: set[str] = frozenset(), forbid: dict | None = None):
+                 pins: set[str] = frozenset(), forbid: dict | None = None,
+                 stall_iters: int = None):
         t = self.t = tech
         self.row, self.width = row, width
         self.fixed = list(shapes)
@@ -62,6 +66,7 @@ class Router:
         self.pins = set(pins)   # nets that must reach li1 (pin shapes live on li1)
         # spots a net must keep away from (where an earlier attempt left it a notch or neck)
         self.forbid = forbid or {}
+        self.stall_iters = STALL_ITERS if stall_iters is None else stall_iters
         self.xs = np.array(sorted(set(x for x in xs if 200 <= x <= width - 200)), dtype=np.int64)
         step = 85   # half an li1 pitch, anchored on the poly-contact row; plus the met1 tracks
         lo, hi = 170, row.height - 170
@@ -427,6 +432,7 @@ class Router:
         wires: dict[str, list[Rect]] = {}
         todo = list(order)
         bad: list[str] = []
+        fewest, since = None, 0
         for it in range(MAX_ITERS):
             for net in todo:
                 for r in wires.pop(net, []):
@@ -438,6 +444,9 @@ class Router:
                     return self._fail(wires, f"net {net} has no legal path at all", net)
                 wires[net] = w
             bad = self._conflicts(wires)
+            if os.environ.get("KR_TRACE"):
+                import sys
+                print(f"  route it={it} conflicts={len(bad)}", file=sys.stderr, flush=True)
             if not bad:
                 res = RouteResult()
                 for net in order:
@@ -449,8 +458,15 @@ class Router:
                 return res
             self.pres *= 1.6
             todo = [n for n in order if n in bad]
+            if fewest is None or len(bad) < fewest:
+                fewest, since = len(bad), 0
+            else:
+                since += 1
+                if since >= self.stall_iters:
+                    break
         return self._fail(wires, f"nets {', '.join(sorted(bad))} still conflict after "
-                          f"{MAX_ITERS} rip-up iterations (channel full)", bad[0])
+                          f"{it + 1} rip-up iterations (channel full; at most {MAX_ITERS}, "
+                          f"stop after {self.stall_iters} without progress)", bad[0])
 
     def _fail(self, wires, msg, net):
         """Raise the router's error with a dump; the error carries the x of the spots that

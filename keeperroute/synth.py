@@ -15,6 +15,7 @@ from .lint import repair
 from .netlist import Subckt, read_subckt
 from .pads import plan_contacts
 from .place import layout_x, place
+from .route import MAX_ITERS
 from .tech import ROW, SKY130, Row, Tech
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,6 +25,14 @@ EXTRA_STEPS = (0, 230)   # nm added per gate gap when local widening is not enou
 # between the rows for staggered gate contacts and tracks (at the cost of more fingers)
 LINT_REROUTES = 3  # reroutes that keep a net off the spots where it left a notch
 WIDEN_TRIES = 8   # times the router may ask for local room before the next option
+# placements tried per finger cap and gate pitch: (restart seed, keepers share diffusion
+# with pfet_01v8). The first is the proven one and its router gets all MAX_ITERS rip-up
+# iterations; the others are exploratory and stop after STALL_ITERS without progress.
+PLACEMENTS = ((1, False), (1, True), (2, True), (2, False), (3, True), (3, False))
+# longest li1 + met1 route of a dynamic node (X, Z) accepted: kr_hd__ipdcopcs_4 with 23 um
+# on X did not capture at ss 125 C in characterisation; the signed-off cells have 10-15 um
+DYNAMIC_MAX_NM = 16000
+MAX_ATTEMPTS = 40  # layout attempts per cell in all (the search bound)
 FOLD_LIMITS = (None, {"n": 520, "p": 800}, {"n": 420, "p": 640})
 
 
@@ -42,47 +51,75 @@ def _trace(msg: str) -> None:
 
 
 def synthesise(name: str, cells_dir: Path = CELLS, tech: Tech = SKY130, row: Row = ROW) -> Cell:
-    """Try the layout options in order (finger caps, then wider gate pitch; within each, the
-    router may ask for local room) and return the first cell that routes and passes lint."""
+    """Try the layout options (placement restarts, finger caps, wider gate pitch; within each,
+    the router may ask for local room) and return the narrowest cell that routes and passes
+    lint. An option stops as soon as it cannot beat the narrowest cell found so far; the wider
+    gate pitches (EXTRA_STEPS) are tried only when nothing at the tightest one routed.
+
+    Search bound: len(EXTRA_STEPS) x len(FOLD_LIMITS) x len(PLACEMENTS) options, each at most
+    WIDEN_TRIES + 1 layout attempts, and at most MAX_ATTEMPTS attempts in all."""
     sub, ann = read_cell(name, cells_dir)
     pins = set(sub.pins)
     err: StageError | None = None
+    best: Cell | None = None
+    attempts = 0
     for extra in EXTRA_STEPS:
+        if best is not None:
+            break         # a wider gate pitch only when no option at the tightest one routed
         for limit in FOLD_LIMITS:
             try:
                 fingers = fold(sub.devices, tech, row, limit)
             except StageError as e:
                 err = e
                 continue
-            t0 = time.perf_counter()
-            pl = place(fingers, pins, ann.matched, tech, row, extra)
-            _trace(f"{name}: extra={extra} limit={limit}: placed, width={pl.width} "
-                   f"({time.perf_counter() - t0:.1f} s)")
-            widen: dict[int, int] = {}
-            for _ in range(WIDEN_TRIES + 1):
+            for k, (seed, share) in enumerate(PLACEMENTS):
+                stall = MAX_ITERS if k == 0 else None
                 t0 = time.perf_counter()
-                try:
-                    cell = _layout(name, pl, ann, tech, row)
-                    _trace(f"{name}: extra={extra} limit={limit} width={pl.width}: ok "
-                           f"({time.perf_counter() - t0:.1f} s)")
-                    return cell
-                except StageError as e:
-                    err = e
-                    _trace(f"{name}: extra={extra} limit={limit} width={pl.width}: {e.stage} "
-                           f"({time.perf_counter() - t0:.1f} s) {str(e)[:100]}")
-                    hot = getattr(e, "hot_x", None)
-                    if not hot:
+                pl = place(fingers, pins, ann.matched, tech, row, extra, seed=seed,
+                           hvt_share=share)
+                tag = f"{name}: extra={extra} limit={limit} seed={seed} hvt_share={share}"
+                _trace(f"{tag}: placed, width={pl.width} ({time.perf_counter() - t0:.1f} s)")
+                widen: dict[int, int] = {}
+                last_gate = None
+                for _ in range(WIDEN_TRIES + 1):
+                    if best is not None and pl.width >= best.width:
+                        break     # cannot beat the narrowest cell found so far
+                    if attempts >= MAX_ATTEMPTS:
                         break
-                    # widen the cell by half a site where the channel stayed congested
-                    near = {min(range(len(pl.columns)), key=lambda i: abs(pl.columns[i].x - x))
-                            for x in hot}
-                    for k in near:
-                        widen[k] = widen.get(k, 0) + row.site // 2
-                    pl = layout_x(pl.columns, pins, tech, row, extra, widen)
-    raise err
+                    attempts += 1
+                    t0 = time.perf_counter()
+                    try:
+                        best = _layout(name, pl, ann, tech, row, stall)
+                        _trace(f"{tag} width={pl.width}: ok ({time.perf_counter() - t0:.1f} s)")
+                        break
+                    except StageError as e:
+                        err = e
+                        _trace(f"{tag} width={pl.width}: {e.stage} "
+                               f"({time.perf_counter() - t0:.1f} s) {str(e)[:100]}")
+                        hot = getattr(e, "hot_x", None)
+                        if not hot:
+                            break
+                        near = {min(range(len(pl.columns)), key=lambda i: abs(pl.columns[i].x - x))
+                                for x in hot}
+                        gate = getattr(e, "gate", None)
+                        if gate is not None:
+                            # one gate without any contact position: room on both sides of
+                            # it, once; a second failure there ends this option
+                            if gate == last_gate:
+                                break
+                            last_gate = gate
+                            near |= {k + 1 for k in near if k + 1 < len(pl.columns)}
+                        # widen the cell by half a site where the channel stayed congested
+                        for k in near:
+                            widen[k] = widen.get(k, 0) + row.site // 2
+                        pl = layout_x(pl.columns, pins, tech, row, extra, widen, pl.hvt_share)
+    if best is None:
+        raise err
+    return best
 
 
-def _layout(name: str, pl, ann: Annotation, tech: Tech, row: Row) -> Cell:
+def _layout(name: str, pl, ann: Annotation, tech: Tech, row: Row,
+            stall_iters: int | None = None) -> Cell:
     """One attempt: devices, gate contacts, routing, finishing layers, lint."""
     dev, terms, gates = build_devices(pl, tech, row)
     for net, c in plan_contacts(name, pl.width, dev.rects, gates, tech, row):
@@ -90,7 +127,7 @@ def _layout(name: str, pl, ann: Annotation, tech: Tech, row: Row) -> Cell:
         terms[net].append(c.li)
     forbid: dict[str, list] = {}
     for _ in range(LINT_REROUTES + 1):
-        res = route_cell(name, pl, dev, terms, ann, tech, row, forbid)
+        res = route_cell(name, pl, dev, terms, ann, tech, row, forbid, stall_iters)
         rects = dev.rects + res.rects
         rects = fill_gaps(rects, tech)
         rects = fix_min_area(rects, pl.width, tech, row)
@@ -106,6 +143,12 @@ def _layout(name: str, pl, ann: Annotation, tech: Tech, row: Row) -> Cell:
         err = StageError("lint", f"{name}: " + "; ".join(str(v) for v in left[:6]))
         err.hot_x = [v.x for v in left]
         raise err
+    for net, role in ann.roles.items():
+        ln = res.lengths.get(net, {})
+        if role == "dynamic" and ln.get("li1", 0) + ln.get("met1", 0) > DYNAMIC_MAX_NM:
+            # a narrower cell is no gain if its dynamic node no longer captures at ss 125 C
+            raise StageError("route", f"{name}: dynamic net {net} routed "
+                             f"{ln.get('li1', 0) + ln.get('met1', 0)} nm > {DYNAMIC_MAX_NM} nm")
     hvt_gates, lvt_gates = [], []
     for c in pl.columns:
         if c.p:

@@ -131,6 +131,27 @@ def test_diffusion_break_for_non_dual_networks():
     assert pl.breaks["n"] == min_breaks([f for f in fs if f.kind == "n"])
 
 
+def test_keeper_shares_diffusion_with_pfet_at_hvtp_spacing():
+    """A keeper (pfet_01v8_hvt) and a pfet_01v8 on one drain share diffusion, their gates
+    hvtp.3 + hvtp.4 apart, and the keeper's hvtp keeps hvtp.4 from the pfet_01v8 gate;
+    without hvt_share they need a diffusion break, which is wider."""
+    from keeperroute.finish import hvtp_shapes
+    HVT = P + "_hvt"
+    devs = [dev("MK", "X", "XB", "VPWR", 420, HVT), dev("MP", "X", "CLK", "VPWR", 420, P)]
+    fs = [f for d in devs for f in fold_device(d)]
+    shared = place(fs, {"X"})
+    split = place(fs, {"X"}, hvt_share=False)
+    assert shared.breaks["p"] == 0 and split.breaks["p"] == 1
+    assert shared.width < split.width
+    k, p = sorted(shared.columns, key=lambda c: c.p.model != HVT)
+    assert abs(k.x - p.x) - k.l >= SKY130.hvtp_encl_gate.value + SKY130.hvtp_space_pfet.value
+    gk = Rect("diff", k.x, 2065, k.x + k.l, 2485, "p")
+    gp = Rect("diff", p.x, 2065, p.x + p.l, 2485, "p")
+    hv = hvtp_shapes([], [gk], shared.width, SKY130, [gp])   # raises if hvtp.4 is broken
+    assert all(h.contains(gk.grown(SKY130.hvtp_encl_gate.value).on("hvtp")) or h.y1 == ROW.height
+               for h in hv)
+
+
 def test_matched_pair_mirrored():
     devs = [dev("MA", "X", "I1", "T", 420), dev("MB", "Y", "I2", "T", 420),
             dev("MT", "T", "CLK", "VGND", 420)]

@@ -143,3 +143,43 @@ module kr_hd__ipdcopcs_4 (
     endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module kr_hd__ipdco_1 (
+    Q,
+    D,
+    CLK
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output Q;
+    input D;
+    input CLK;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+    wire pwr_ok = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    wire pwr_ok = 1'b1;
+`endif
+    reg notifier;
+    reg iq_Q;
+    always @(posedge CLK) iq_Q <= D;
+    always @(notifier) iq_Q <= 1'bx;
+    assign Q = pwr_ok ? iq_Q : 1'bx;
+    specify
+        (posedge CLK => (Q +: D)) = (0.3470, 0.2733);
+        $setup(D, posedge CLK, 0.0000, notifier);  // Liberty: -0.0162 ns
+        $hold(posedge CLK, D, 0.1360, notifier);
+        $width(posedge CLK, 0.1906, 0, notifier);
+        $width(negedge CLK, 0.3491, 0, notifier);
+    endspecify
+endmodule
+`endcelldefine

@@ -40,8 +40,9 @@ Every package the request names is served here; none was replaced.
   negotiated congestion, role-aware costs) -> `finish.py` (same-net gap closing, minimum
   area, rails, wells, implants, npc, hvtp, pins) -> `lint.py` (the synthesiser's own width /
   spacing screen; a failing attempt is retried with another option) -> `writers/` (GDS, LEF).
-  `synth.py` runs the stages and the retries (finger caps, local widening where the router
-  stayed congested); `KR_TRACE=1` prints every attempt.
+  `synth.py` runs the stages and the retries (placement seeds, keeper diffusion sharing on or
+  off, finger caps, local widening where the router stayed congested) and keeps the narrowest
+  cell; `KR_TRACE=1` prints every attempt with its time.
   `tech.py` is the only file with design-rule numbers, each tagged with the kit's rule name.
   `signoff/` drives Magic, KLayout and netgen.
 - Generated, git-ignored: `build/` (GDS in `build/gds/<cell>.gds`, LEF in `build/lef`,
@@ -72,13 +73,16 @@ an annotation that puts it there is refused.
 sources in `cells/` are designed and simulated before layout (`tests/test_prelayout.py`,
 `tests/test_twosupply.py`) but not yet in the library; `lib/report.md` says why.
 
-- Pulsed flip-flops: `kr_hd__ipdco_2` (13.34 um) and `kr_hd__ipdcopcs_4` (14.72 um) are in
-  the library. The others lay out DRC- and LVS-clean between taps at 15.2-17 um (ipdco_1 and
-  epdcopt_1 at 15.18 um, one site too many), or not at all yet (the ep-CDFF pair, ipdcopcs_1
-  and _2 stay congested), and fail LU.2/LU.3 where two copies abut between taps or sit between
-  two dfxtp_1: they join the library when they fit (about 14.7 um). Layout takes 2-6 minutes
-  per flip-flop (most of it in failed contact-planning and routing attempts before the
-  router's local widening succeeds), far from the 2 s goal.
+- Pulsed flip-flops: `kr_hd__ipdco_1` (12.88 um), `kr_hd__ipdco_2` (13.34 um) and
+  `kr_hd__ipdcopcs_4` (14.72 um) are in the library. The others (epdco_1, epdcopt_1, the
+  ep-CDFF pair, ipdcopcs_1 and _2) have not yet routed at or below about 14.7 um, and fail
+  LU.2/LU.3 where two copies abut between taps or sit between two dfxtp_1: they join the
+  library when they fit. The synthesiser tries several placements (restart seeds, keepers
+  sharing diffusion with pfet_01v8 or not, finger caps) and keeps the narrowest that routes
+  with its dynamic nodes under 16 um of wire (a 14.26 um ipdcopcs_4 with 22 um on X did not
+  capture at ss 125 C); a flip-flop takes 2-7 minutes on a loaded machine (each routing
+  attempt 5-40 s; every search is bounded: see `synth.py`, `route.py`, `pads.py`), still far
+  from the 2 s goal.
 - Two-supply cells: circuits and benches only. The layout needs a VDDL island (below).
 
 ## Two supplies in one 2.72 um row (design rule for the VDDL island)
