@@ -328,7 +328,7 @@ def insert(pl: Placement, isl: Island, k: int) -> Placement:
         if first is not None and first in shared[kind]:
             shared[kind].discard(first)
             breaks[kind] = breaks.get(kind, 0) + 1
-    out = Placement(cols, w, shared, breaks, pl.splits)
+    out = Placement(cols, w, shared, breaks, pl.splits, pl.hvt_share)
     out.island = replace(isl, cell_width=w)
     out.island_k = k
     return out

@@ -111,64 +111,22 @@ def _erode(m, a: int, b: int):
     return ~_box_any(~m, a, b)
 
 
-def _holes(m, g: int, min_area: int):
-    """(x, y, x1, y1) pixel boxes of enclosed holes smaller than min_area nm^2.
-
-    The free pixels are cut into vertical runs per raster column and the runs joined across
-    neighbouring columns (8-connected, as a 3x3 flood fill would) with a union-find: a
-    component with a run on the raster's border is outside, every other one is a hole.
-    (A flood fill by repeated dilation costs one whole-raster pass per pixel of distance.)
-    """
-    import numpy as np
-    free = ~m
-    nx, ny = free.shape
-    runs = []            # (column, j0, j1)
-    col_runs = []
-    for i in range(nx):
-        f = np.concatenate(([False], free[i], [False])).astype(np.int8)
-        d = np.diff(f)
-        starts, stops = np.nonzero(d == 1)[0], np.nonzero(d == -1)[0]
-        ids = []
-        for a, b in zip(starts.tolist(), stops.tolist()):
-            ids.append(len(runs))
-            runs.append((i, a, b))
-        col_runs.append(ids)
-    parent = list(range(len(runs)))
-
-    def find(k):
-        while parent[k] != k:
-            parent[k] = parent[parent[k]]
-            k = parent[k]
-        return k
-    for i in range(nx - 1):
-        A, B = col_runs[i], col_runs[i + 1]
-        p = q = 0
-        while p < len(A) and q < len(B):
-            _, a0, a1 = runs[A[p]]
-            _, b0, b1 = runs[B[q]]
-            if a0 <= b1 and b0 <= a1:        # overlap or diagonal touch (8-connected)
-                parent[find(A[p])] = find(B[q])
-            if a1 < b1:
-                p += 1
-            else:
-                q += 1
-    outside = {find(k) for k, (i, a, b) in enumerate(runs)
-               if i == 0 or i == nx - 1 or a == 0 or b == ny}
-    comps: dict[int, list] = {}
-    for k, r in enumerate(runs):
-        c = find(k)
-        if c not in outside:
-            comps.setdefault(c, []).append(r)
+def _holes(rs: list[Rect], frame, g: int, min_area: int):
+    """(x, y, x1, y1) pixel boxes of the enclosed holes smaller than min_area nm^2, from
+    polygons: the free parts of the frame that do not reach its border are the holes (exact on
+    the 5 nm grid; the raster flood fill this replaces took minutes on a flip-flop)."""
+    x0, y0, x1, y1 = frame
+    metal = gdstk.boolean([gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1)) for r in rs], [], "or")
+    free = gdstk.boolean(gdstk.rectangle((x0, y0), (x1, y1)), metal, "not")
     out = []
-    for c, rs in sorted(comps.items(), key=lambda kv: (kv[1][0][0], kv[1][0][1])):
-        area = sum(b - a for _, a, b in rs)
-        if area * g * g < min_area:
-            i0 = min(r[0] for r in rs)
-            i1 = max(r[0] for r in rs) + 1
-            j0 = min(r[1] for r in rs)
-            j1 = max(r[2] for r in rs)
-            out.append((i0, j0, i1, j1))
-    return out
+    for p in free:
+        (a, b), (c, d) = p.bounding_box()
+        if a <= x0 or b <= y0 or c >= x1 or d >= y1:
+            continue          # reaches the border: outside, not a hole
+        if p.area() < min_area:
+            out.append((int(round(a - x0)) // g, int(round(b - y0)) // g,
+                        int(round(c - x0)) // g, int(round(d - y0)) // g))
+    return sorted(out)
 
 
 def _raster_checks(rs: list[Rect], w: int, s: int, g: int, hole_area: int | None = None):
@@ -198,7 +156,7 @@ def _raster_checks(rs: list[Rect], w: int, s: int, g: int, hole_area: int | None
         i, j = np.argwhere(notch)[0]
         out.append(("s", (int(x0 + i * g), int(y0 + j * g))))
     if hole_area:
-        for i0, j0, i1, j1 in _holes(m, g, hole_area):
+        for i0, j0, i1, j1 in _holes(rs, (x0, y0, x1, y1), g, hole_area):
             out.append(("h", (int(x0 + (i0 + i1) // 2 * g), int(y0 + (j0 + j1) // 2 * g)),
                         (int(x0 + i0 * g), int(y0 + j0 * g), int(x0 + i1 * g), int(y0 + j1 * g))))
     return out

@@ -131,6 +131,27 @@ def test_diffusion_break_for_non_dual_networks():
     assert pl.breaks["n"] == min_breaks([f for f in fs if f.kind == "n"])
 
 
+def test_keeper_shares_diffusion_with_pfet_at_hvtp_spacing():
+    """A keeper (pfet_01v8_hvt) and a pfet_01v8 on one drain share diffusion, their gates
+    hvtp.3 + hvtp.4 apart, and the keeper's hvtp keeps hvtp.4 from the pfet_01v8 gate;
+    without hvt_share they need a diffusion break, which is wider."""
+    from keeperroute.finish import hvtp_shapes
+    HVT = P + "_hvt"
+    devs = [dev("MK", "X", "XB", "VPWR", 420, HVT), dev("MP", "X", "CLK", "VPWR", 420, P)]
+    fs = [f for d in devs for f in fold_device(d)]
+    shared = place(fs, {"X"})
+    split = place(fs, {"X"}, hvt_share=False)
+    assert shared.breaks["p"] == 0 and split.breaks["p"] == 1
+    assert shared.width < split.width
+    k, p = sorted(shared.columns, key=lambda c: c.p.model != HVT)
+    assert abs(k.x - p.x) - k.l >= SKY130.hvtp_encl_gate.value + SKY130.hvtp_space_pfet.value
+    gk = Rect("diff", k.x, 2065, k.x + k.l, 2485, "p")
+    gp = Rect("diff", p.x, 2065, p.x + p.l, 2485, "p")
+    hv = hvtp_shapes([], [gk], shared.width, SKY130, [gp])   # raises if hvtp.4 is broken
+    assert all(h.contains(gk.grown(SKY130.hvtp_encl_gate.value).on("hvtp")) or h.y1 == ROW.height
+               for h in hv)
+
+
 def test_matched_pair_mirrored():
     devs = [dev("MA", "X", "I1", "T", 420), dev("MB", "Y", "I2", "T", 420),
             dev("MT", "T", "CLK", "VGND", 420)]
@@ -210,3 +231,29 @@ def test_net_capacitance_sums_the_net_and_its_pieces_only():
     pex = "C0 X a_1# 1f\nC1 X.t0 VGND 0.5f\nC2 XB VGND 7f\nC3 Y X.n2 250a\nR0 X X.t0 10\n"
     assert abs(net_capacitance(pex, "X") - 1.75e-15) < 1e-21
     assert net_capacitance(pex, "Z") == 0.0
+
+
+# ---------------------------------------------------------------- finishing layers
+def _pcon(x, y, net="G"):
+    """A gate contact: poly pad with its licon (centre x, y)."""
+    return [Rect("poly", x - 135, y - 165, x + 135, y + 165, net),
+            Rect("licon", x - 85, y - 85, x + 85, y + 85, net)]
+
+
+def test_npc_join_keeps_off_diffusion_contacts():
+    """Two staggered gate contacts closer than npc.2: their npc is joined across the gap
+    only; a bounding box would reach the diffusion contact under the upper one's left side."""
+    from keeperroute.finish import npc_shapes, split_licons
+    import gdstk
+    rects = _pcon(1000, 1000) + _pcon(1450, 1300)
+    diff_licon = Rect("licon", 915, 1560, 1085, 1730, "D")   # over the lower contact's column
+    rects += [Rect("diff", 800, 1500, 1200, 2400, "p"), diff_licon]
+    on_poly, on_diff = split_licons(rects)
+    assert len(on_poly) == 2 and on_diff == [diff_licon]
+    npc = npc_shapes(rects, 3000)
+    assert all(gap(n, diff_licon) >= SKY130.licon_space_npc.value for n in npc)
+    polys = gdstk.boolean([gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1)) for r in npc], [], "or")
+    assert len(polys) == 1            # joined: no gap below npc.2 is left between them
+    for lic in on_poly:               # licon.6 enclosure kept
+        e = SKY130.npc_encl_pcon.value
+        assert polys[0].contain(lic.x0 - e, lic.y0 - e) and polys[0].contain(lic.x1 + e, lic.y1 + e)

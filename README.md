@@ -43,8 +43,9 @@ Every package the request names is served here; none was replaced.
   negotiated congestion, role-aware costs) -> `finish.py` (same-net gap closing, minimum
   area, rails, wells, implants, npc, hvtp, pins) -> `lint.py` (the synthesiser's own width /
   spacing screen; a failing attempt is retried with another option) -> `writers/` (GDS, LEF).
-  `synth.py` runs the stages and the retries (finger caps, local widening where the router
-  stayed congested); `KR_TRACE=1` prints every attempt.
+  `synth.py` runs the stages and the retries (placement seeds, keeper diffusion sharing on or
+  off, finger caps, local widening where the router stayed congested) and keeps the narrowest
+  cell; `KR_TRACE=1` prints every attempt with its time.
   `tech.py` is the only file with design-rule numbers, each tagged with the kit's rule name.
   `signoff/` drives Magic, KLayout and netgen, checks each LEF against its GDS
   (`lefcheck.py`) and writes the damaged copies that prove every check can fail
@@ -96,30 +97,30 @@ sources in `cells/` are designed and simulated before layout (`tests/test_prelay
   sites more than the kit's `lpflow_inputisolatch_1`; characterised as a latch,
   docs/characterisation.md) are in the library. In the test block the latch's enable comes
   from a register on the falling clock edge (keeperroute/block/gen.py).
-- Pulsed flip-flops: `kr_hd__ipdco_2` (13.34 um) and `kr_hd__ipdcopcs_4` (14.72 um) are in
-  the library. ss -40 C 1.60 V (`ss_m40`) is a corner of the pre-layout bench and of `make test`:
-  `kr_hd__ipdco_2` passes it since its precharge pfet MP1 was widened (0.65 -> 1.0 um);
-  `kr_hd__ipdcopcs_4` (and the other pass-transistor-pulse cells: ipdcopcs_1/_2, epdcopt_1,
-  epcdffpt_1) still fails to capture a 1 there -- no sizing fixes it, a circuit change is
-  needed (`docs/flipflops.md`, "The slow-cold corner"), and the failing tests show it. The others lay out DRC- and LVS-clean between taps at 15.2-17 um (ipdco_1 and
-  epdcopt_1 at 15.18 um, one site too many), or not at all yet (the ep-CDFF pair, ipdcopcs_1
-  and _2 stay congested), and fail LU.2/LU.3 where two copies abut between taps or sit between
-  two dfxtp_1: they join the library when they fit (about 14.7 um). Layout takes about a minute
-  per flip-flop (ipdco_2 53 s, ipdcopcs_4 59 s on a loaded 8-core machine; it was 2-6 minutes
-  before the lint's hole search became a run-based union-find instead of a flood fill by
-  repeated dilation), most of it in failed contact-planning and routing attempts before the
-  router's local widening succeeds; far from the 2 s goal.
+- Pulsed flip-flops: `kr_hd__ipdco_1` (12.88 um), `kr_hd__ipdco_2` (13.34 um) and
+  `kr_hd__ipdcopcs_4` (14.72 um) are in the library. The synthesiser tries several
+  placements (restart seeds, keepers sharing diffusion with pfet_01v8 or not, finger caps)
+  and keeps the narrowest that routes with its dynamic nodes under 16 um of wire (a 14.26 um
+  ipdcopcs_4 with 22 um on X did not capture at ss 125 C); a flip-flop takes 1-7 minutes
+  on a loaded machine (every search is bounded: see `synth.py`, `route.py`, `pads.py`),
+  far from the 2 s goal. epdco_1 (13.80 um) and ipdcopcs_1 (11.96 um) sign off but are not
+  characterised yet; epdcopt_1, the ep-CDFF pair and ipdcopcs_2 have not routed at or below
+  about 14.7 um (wider cells fail LU.2/LU.3 where two copies abut between taps).
+  ss -40 C 1.60 V (`ss_m40`) is a corner of the pre-layout bench under `make corners`
+  (make test runs the five corners of issue 3): ipdco_1/_2 pass it since their precharge
+  pfet MP1 was widened (0.65 -> 1.0 um); epdcopt_1 and epcdffpt_1 pass it since a pfet
+  (XMP4) makes N7 a transmission gate; the ip-DCO-PCS cells (ipdcopcs_1/_2/_4) still fail to
+  capture a 1 there -- no sizing fixes it and the circuit change found does not fit the
+  width (`docs/flipflops.md`, "The slow-cold corner"); `make corners` fails and says so.
 - Two-supply cells: `keeperroute/island.py` lays out the VDDL island (below).
   kr_hd__lsxc_1 (10.12 um), lsxc_2 (11.50 um) and lscm_1 (12.42 um) are in the library:
   DRC-clean (Magic full and the kit deck) between taps, in the 3x3 array and beside inv_1 and
   dfxtp_1, LVS-clean with VDDL a pin of its own, characterised with VDDL at 0.95 V (the
   stated lowest VDDL; `keeperroute/char`: pg_pin per supply, is_level_shifter). isols_1
   (14.26 um) signs off too but stays out: on its RC-extracted layout A falling takes 1.05 ns
-  (tt) / 1.20 ns (ss) to X at VDDL 0.95 V, over the bench's 1 ns "resolves" limit (the wiring
-  capacitance of the ratioed nodes, a few fF, nearly doubles the schematic's 0.49 ns); it
-  needs a faster falling path or a higher stated VDDL. lcipdcopcs_1 lays out (about 20-21 um,
-  its flip-flop part alone is 16.6 um, like ipdcopcs_1) but is too wide for the latch-up
-  reach, as the other wide flip-flops, and `keeperroute/char` does not characterise a
+  (tt) / 1.20 ns (ss) to X at VDDL 0.95 V, over the bench's 1 ns "resolves" limit; it
+  needs a faster falling path or a higher stated VDDL. lcipdcopcs_1 lays out (about 20-21 um)
+  but is too wide for the latch-up reach, and `keeperroute/char` does not characterise a
   sequential cell with a second supply yet.
 
 ## Two supplies in one 2.72 um row (design rule for the VDDL island)
