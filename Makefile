@@ -35,7 +35,8 @@ build/gds/%.gds build/lef/%.lef: cells/%.spice cells/%.toml $(SRC) $(VENV)/.stam
 	@$(KR) build $* > build/log/$*.build.log 2>&1 || { cat build/log/$*.build.log; exit 1; }
 	@cat build/log/$*.build.log
 
-library: $(GDS) $(LEF_BUILT)
+library: $(VENV)/.stamp
+	@$(MAKE) --no-print-directory -j$(NPROC) build-cells
 	@mkdir -p lib/lef
 	@cp $(LEF_BUILT) lib/lef/
 	@$(MAKE) --no-print-directory proof

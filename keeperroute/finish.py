@@ -366,7 +366,16 @@ def add_pins(cell: Cell, ann: Annotation, row: Row = ROW) -> None:
                            row.li_x_offset + c // 2, row.height + c // 2, "VPB"))
     cell.rects.append(Rect("pwell.pin", row.li_x_offset - c // 2, -c // 2,
                            row.li_x_offset + c // 2, c // 2, "VNB"))
-    pw = Rect("pwell", 0, 0, w, row.nsdm_y1, "VNB")
-    cell.pins["VNB"] = [pw]
+    # the p-well pin: the band below the n-well, less any n-well inside it (a VDDL island)
+    cuts = sorted((max(0, r.x0), min(w, r.x1)) for r in cell.rects
+                  if r.layer == "nwell" and r.y0 < row.nsdm_y1 and r.x1 > 0 and r.x0 < w)
+    pw, x = [], 0
+    for a, b in cuts:
+        if a > x:
+            pw.append(Rect("pwell", x, 0, a, row.nsdm_y1, "VNB"))
+        x = max(x, b)
+    if x < w:
+        pw.append(Rect("pwell", x, 0, w, row.nsdm_y1, "VNB"))
+    cell.pins["VNB"] = pw
     cell.directions["VNB"], cell.uses["VNB"] = "INOUT", "GROUND"
     cell.labels.append(Label("pwell.label", "VNB", row.li_x_offset, 0))

@@ -34,7 +34,10 @@ PLACEMENTS = ((1, False), (1, True), (2, True), (2, False), (3, True), (3, False
 # longest li1 + met1 route of a dynamic node (X, Z) accepted: kr_hd__ipdcopcs_4 with 23 um
 # on X did not capture at ss 125 C in characterisation; the signed-off cells have 10-15 um
 DYNAMIC_MAX_NM = 16000
-MAX_ATTEMPTS = 40  # layout attempts per cell in all (the search bound)
+MAX_ATTEMPTS = 40  # layout attempts that reach the router, per cell in all (the search bound)
+MAX_PAD_FAILS = 400  # attempts that stop in gate-contact planning (each a bounded search of
+                     # pads.MAX_STEPS, milliseconds): counted apart so that they do not use
+                     # up the router's attempts before the wider options are tried
 FOLD_LIMITS = (None, {"n": 520, "p": 800}, {"n": 420, "p": 640})
 
 
@@ -59,7 +62,8 @@ def synthesise(name: str, cells_dir: Path = CELLS, tech: Tech = SKY130, row: Row
     gate pitches (EXTRA_STEPS) are tried only when nothing at the tightest one routed.
 
     Search bound: len(EXTRA_STEPS) x len(FOLD_LIMITS) x len(PLACEMENTS) options, each at most
-    WIDEN_TRIES + 1 layout attempts, and at most MAX_ATTEMPTS attempts in all."""
+    WIDEN_TRIES + 1 layout attempts, and at most MAX_ATTEMPTS attempts that reach the router
+    and MAX_PAD_FAILS that stop in gate-contact planning in all."""
     sub, ann = read_cell(name, cells_dir)
     pins = set(sub.pins)
     err: StageError | None = None
@@ -70,7 +74,7 @@ def synthesise(name: str, cells_dir: Path = CELLS, tech: Tech = SKY130, row: Row
         isl = isl_mod.Island(isl_net, fold(isl_devs, tech, row, {"p": isl_mod.ISLAND_BAND}),
                              tech, row)
     best: Cell | None = None
-    attempts = 0
+    attempts = pad_fails = 0
     for extra in EXTRA_STEPS:
         if best is not None:
             break         # a wider gate pitch only when no option at the tightest one routed
@@ -94,7 +98,7 @@ def synthesise(name: str, cells_dir: Path = CELLS, tech: Tech = SKY130, row: Row
                     for _ in range(WIDEN_TRIES + 1):
                         if best is not None and pl.width >= best.width:
                             break     # cannot beat the narrowest cell found so far
-                        if attempts >= MAX_ATTEMPTS:
+                        if attempts >= MAX_ATTEMPTS or pad_fails >= MAX_PAD_FAILS:
                             break
                         attempts += 1
                         t0 = time.perf_counter()
@@ -104,6 +108,9 @@ def synthesise(name: str, cells_dir: Path = CELLS, tech: Tech = SKY130, row: Row
                             break
                         except StageError as e:
                             err = e
+                            if e.stage == "pads":
+                                attempts -= 1
+                                pad_fails += 1
                             _trace(f"{tag} width={pl.width}: {e.stage} "
                                    f"({time.perf_counter() - t0:.1f} s) {str(e)[:100]}")
                             hot = getattr(e, "hot_x", None)

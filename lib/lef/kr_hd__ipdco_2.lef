@@ -6,7 +6,7 @@ MACRO kr_hd__ipdco_2
   CLASS CORE ;
   FOREIGN kr_hd__ipdco_2 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 13.340 BY 2.720 ;
+  SIZE 14.720 BY 2.720 ;
   SYMMETRY X Y ;
   SITE unithd ;
   PIN CLK
@@ -14,18 +14,18 @@ MACRO kr_hd__ipdco_2
     USE CLOCK ;
     PORT
       LAYER li1 ;
-        RECT 4.865 1.080 5.195 1.250 ;
-        RECT 4.945 1.080 5.350 1.250 ;
-        RECT 5.180 1.080 5.350 1.925 ;
-        RECT 5.180 1.755 5.835 1.925 ;
-        RECT 5.665 1.755 5.835 2.295 ;
-        RECT 5.665 2.125 5.835 2.295 ;
-        RECT 9.195 1.080 9.525 1.250 ;
-        RECT 9.275 1.080 9.865 1.250 ;
-        RECT 9.695 1.080 9.865 1.275 ;
-        RECT 9.695 1.105 9.865 1.275 ;
-        RECT 10.510 1.585 10.840 1.755 ;
-        RECT 10.590 1.585 10.760 1.755 ;
+        RECT 4.770 1.080 5.100 1.250 ;
+        RECT 4.850 1.080 5.375 1.250 ;
+        RECT 5.205 1.080 5.375 1.585 ;
+        RECT 5.205 1.415 5.375 1.585 ;
+        RECT 10.625 1.080 10.955 1.250 ;
+        RECT 10.705 1.080 11.035 1.250 ;
+        RECT 10.865 1.080 11.035 1.955 ;
+        RECT 10.865 1.585 12.230 1.755 ;
+        RECT 10.865 1.785 11.035 1.955 ;
+        RECT 11.980 1.245 12.310 1.415 ;
+        RECT 11.980 1.415 12.060 1.585 ;
+        RECT 12.060 1.245 12.230 1.755 ;
     END
   END CLK
   PIN D
@@ -33,7 +33,7 @@ MACRO kr_hd__ipdco_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 6.665 1.160 6.995 1.330 ;
+        RECT 6.800 1.160 7.130 1.330 ;
     END
   END D
   PIN Q
@@ -41,10 +41,10 @@ MACRO kr_hd__ipdco_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.810 0.415 0.980 0.745 ;
-        RECT 0.810 0.425 0.980 0.595 ;
-        RECT 0.810 1.630 0.980 2.300 ;
-        RECT 0.810 2.125 0.980 2.295 ;
+        RECT 0.715 0.415 0.885 0.745 ;
+        RECT 0.715 0.425 0.885 0.595 ;
+        RECT 0.715 1.630 0.885 2.300 ;
+        RECT 0.715 2.125 0.885 2.295 ;
     END
   END Q
   PIN VGND
@@ -53,7 +53,7 @@ MACRO kr_hd__ipdco_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 13.340 0.240 ;
+        RECT 0.000 -0.240 14.720 0.240 ;
     END
   END VGND
   PIN VNB
@@ -61,7 +61,7 @@ MACRO kr_hd__ipdco_2
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 13.340 1.015 ;
+        RECT 0.000 0.000 14.720 1.015 ;
     END
   END VNB
   PIN VPB
@@ -69,7 +69,7 @@ MACRO kr_hd__ipdco_2
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 13.530 2.910 ;
+        RECT -0.190 1.305 14.910 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -78,249 +78,258 @@ MACRO kr_hd__ipdco_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 13.340 2.960 ;
+        RECT 0.000 2.480 14.720 2.960 ;
     END
   END VPWR
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 13.340 0.085 ;
-        RECT 0.000 2.635 13.340 2.805 ;
-        RECT 0.390 0.000 0.560 0.745 ;
-        RECT 0.390 1.630 0.560 2.720 ;
-        RECT 0.520 1.080 0.850 1.250 ;
-        RECT 0.600 1.080 1.190 1.250 ;
-        RECT 1.020 1.080 1.190 1.275 ;
-        RECT 1.020 1.105 1.190 1.275 ;
-        RECT 1.230 0.000 1.400 0.745 ;
-        RECT 1.230 1.630 1.400 2.720 ;
-        RECT 1.360 1.080 1.690 1.250 ;
-        RECT 1.440 1.080 2.340 1.250 ;
-        RECT 1.650 0.415 1.820 0.745 ;
-        RECT 1.650 0.565 1.820 0.735 ;
-        RECT 1.650 1.445 1.820 1.615 ;
-        RECT 1.650 1.445 1.820 1.830 ;
-        RECT 1.650 1.630 1.820 2.300 ;
-        RECT 2.170 0.425 2.340 0.595 ;
-        RECT 2.170 0.425 2.340 1.250 ;
-        RECT 2.170 1.080 2.760 1.250 ;
-        RECT 2.170 2.090 2.340 2.720 ;
-        RECT 2.300 1.585 2.630 1.755 ;
-        RECT 2.380 1.585 2.550 1.755 ;
-        RECT 2.530 0.000 2.700 0.630 ;
-        RECT 2.590 1.080 2.760 1.275 ;
-        RECT 2.590 1.105 2.760 1.275 ;
-        RECT 2.590 2.090 2.760 2.420 ;
-        RECT 2.590 2.125 2.760 2.295 ;
-        RECT 3.085 0.990 3.415 1.160 ;
-        RECT 3.165 0.765 3.335 0.935 ;
-        RECT 3.165 0.765 3.335 1.160 ;
-        RECT 3.610 0.765 3.780 0.935 ;
-        RECT 3.610 0.765 3.780 1.250 ;
-        RECT 3.610 1.080 4.225 1.250 ;
-        RECT 3.985 1.080 4.315 1.250 ;
-        RECT 4.055 0.300 4.225 0.630 ;
-        RECT 4.055 0.425 4.225 0.595 ;
-        RECT 4.055 1.080 4.225 1.250 ;
-        RECT 4.315 1.630 4.485 2.300 ;
-        RECT 4.315 2.125 4.485 2.295 ;
-        RECT 4.735 0.415 4.905 0.745 ;
-        RECT 4.735 1.630 4.905 2.720 ;
-        RECT 5.180 0.000 5.350 0.630 ;
-        RECT 5.665 0.425 5.835 0.595 ;
-        RECT 5.665 0.425 6.675 0.595 ;
-        RECT 5.665 0.990 5.835 1.160 ;
-        RECT 5.665 0.990 6.015 1.160 ;
-        RECT 5.765 0.990 6.095 1.160 ;
-        RECT 6.125 1.785 6.295 1.955 ;
-        RECT 6.125 1.785 6.295 2.265 ;
-        RECT 6.125 2.095 7.125 2.265 ;
-        RECT 6.505 0.300 6.675 0.630 ;
-        RECT 6.505 0.425 6.675 0.595 ;
-        RECT 6.955 0.415 7.125 0.745 ;
-        RECT 6.955 0.565 7.125 0.935 ;
-        RECT 6.955 0.765 7.125 0.935 ;
-        RECT 6.955 2.090 7.125 2.420 ;
-        RECT 7.085 1.660 7.415 1.830 ;
-        RECT 7.165 1.245 7.335 1.830 ;
-        RECT 7.165 1.245 7.440 1.415 ;
-        RECT 7.165 1.660 7.335 1.840 ;
-        RECT 7.165 1.670 7.805 1.840 ;
-        RECT 7.270 1.075 7.440 1.415 ;
-        RECT 7.270 1.075 7.545 1.245 ;
-        RECT 7.270 1.160 7.440 1.330 ;
-        RECT 7.375 0.415 7.545 0.745 ;
-        RECT 7.375 0.425 7.545 0.595 ;
-        RECT 7.375 0.990 7.545 1.245 ;
-        RECT 7.375 0.990 7.805 1.160 ;
-        RECT 7.375 2.090 7.545 2.720 ;
-        RECT 7.635 0.905 7.805 1.160 ;
-        RECT 7.635 0.905 8.065 1.075 ;
-        RECT 7.635 1.670 7.805 1.925 ;
-        RECT 7.635 1.755 8.065 1.925 ;
-        RECT 7.895 0.300 8.065 0.630 ;
-        RECT 7.895 0.425 8.065 1.075 ;
-        RECT 7.895 1.755 8.065 2.265 ;
-        RECT 7.895 2.090 8.065 2.420 ;
-        RECT 8.025 1.245 8.355 1.415 ;
-        RECT 8.105 1.245 8.275 1.415 ;
-        RECT 8.315 2.090 8.485 2.720 ;
-        RECT 8.340 0.000 8.510 0.630 ;
-        RECT 8.500 1.660 8.830 1.830 ;
-        RECT 8.580 1.445 8.750 1.615 ;
-        RECT 8.580 1.445 8.750 1.830 ;
-        RECT 8.925 0.415 9.095 0.745 ;
-        RECT 8.925 0.565 9.095 0.935 ;
-        RECT 8.925 0.765 9.095 0.935 ;
-        RECT 9.065 1.630 9.235 2.300 ;
-        RECT 9.065 1.785 9.235 1.955 ;
-        RECT 9.380 0.425 9.550 0.595 ;
-        RECT 9.380 0.425 9.655 0.595 ;
-        RECT 9.485 0.415 9.655 0.745 ;
-        RECT 9.485 1.630 9.655 2.720 ;
-        RECT 9.905 0.415 10.075 0.745 ;
-        RECT 9.905 0.565 10.075 0.735 ;
-        RECT 9.905 1.500 10.075 1.670 ;
-        RECT 9.905 1.500 10.285 1.670 ;
-        RECT 10.035 1.160 10.365 1.330 ;
-        RECT 10.035 1.330 10.115 1.500 ;
-        RECT 10.115 1.160 10.285 1.670 ;
-        RECT 10.115 1.160 10.400 1.330 ;
-        RECT 10.230 0.820 10.400 1.330 ;
-        RECT 10.230 0.820 12.170 0.990 ;
-        RECT 10.350 0.000 10.520 0.630 ;
-        RECT 10.380 2.090 10.550 2.720 ;
-        RECT 10.800 0.300 10.970 0.630 ;
-        RECT 10.800 0.425 10.970 0.595 ;
-        RECT 10.800 2.090 10.970 2.420 ;
-        RECT 10.800 2.125 10.970 2.295 ;
-        RECT 11.320 0.000 11.490 0.630 ;
-        RECT 11.320 2.090 11.490 2.720 ;
-        RECT 11.450 1.245 11.780 1.415 ;
-        RECT 11.530 1.245 11.700 1.415 ;
-        RECT 11.740 0.300 11.910 0.630 ;
-        RECT 11.740 0.425 11.910 0.595 ;
-        RECT 11.740 2.090 11.910 2.420 ;
-        RECT 11.740 2.125 11.910 2.295 ;
-        RECT 12.000 0.820 12.170 0.990 ;
-        RECT 12.260 0.300 12.430 0.630 ;
-        RECT 12.260 0.425 12.560 0.595 ;
-        RECT 12.260 2.090 12.430 2.420 ;
-        RECT 12.260 2.095 12.560 2.265 ;
-        RECT 12.390 0.425 12.560 1.075 ;
-        RECT 12.390 0.765 12.560 0.935 ;
-        RECT 12.390 0.905 13.195 1.075 ;
-        RECT 12.390 1.670 12.560 2.265 ;
-        RECT 12.390 1.670 12.820 1.840 ;
-        RECT 12.440 1.245 12.770 1.415 ;
-        RECT 12.520 1.245 12.690 1.415 ;
-        RECT 12.650 1.585 12.820 1.840 ;
-        RECT 12.650 1.585 13.195 1.755 ;
-        RECT 12.780 0.000 12.950 0.630 ;
-        RECT 12.780 2.090 12.950 2.720 ;
-        RECT 13.025 0.905 13.195 1.755 ;
+        RECT 0.000 -0.085 14.720 0.085 ;
+        RECT 0.000 2.635 14.720 2.805 ;
+        RECT 0.295 0.000 0.465 0.745 ;
+        RECT 0.295 1.630 0.465 2.720 ;
+        RECT 0.425 1.080 0.755 1.250 ;
+        RECT 0.505 1.080 1.095 1.250 ;
+        RECT 0.925 1.080 1.095 1.415 ;
+        RECT 0.925 1.245 1.095 1.415 ;
+        RECT 1.135 0.000 1.305 0.745 ;
+        RECT 1.135 1.630 1.305 2.720 ;
+        RECT 1.265 1.080 1.595 1.250 ;
+        RECT 1.345 1.080 2.155 1.250 ;
+        RECT 1.555 0.415 1.725 0.745 ;
+        RECT 1.555 0.425 1.725 0.595 ;
+        RECT 1.555 1.630 1.725 2.300 ;
+        RECT 1.555 1.670 2.455 1.840 ;
+        RECT 1.815 1.670 1.985 1.840 ;
+        RECT 1.985 0.765 2.155 0.935 ;
+        RECT 1.985 0.765 2.155 1.250 ;
+        RECT 2.075 2.090 2.245 2.720 ;
+        RECT 2.205 1.585 2.535 1.755 ;
+        RECT 2.285 1.585 2.455 1.755 ;
+        RECT 2.285 1.585 2.455 1.840 ;
+        RECT 2.435 0.000 2.605 0.630 ;
+        RECT 2.495 0.990 2.665 1.275 ;
+        RECT 2.495 0.990 3.240 1.160 ;
+        RECT 2.495 1.105 2.665 1.275 ;
+        RECT 2.495 2.090 2.665 2.420 ;
+        RECT 2.495 2.095 3.075 2.265 ;
+        RECT 2.905 1.445 3.075 1.615 ;
+        RECT 2.905 1.445 3.075 2.265 ;
+        RECT 2.905 2.095 3.075 2.265 ;
+        RECT 2.990 0.990 3.320 1.160 ;
+        RECT 3.070 0.425 3.240 0.595 ;
+        RECT 3.070 0.425 3.240 1.160 ;
+        RECT 3.515 0.425 3.685 0.905 ;
+        RECT 3.515 0.425 4.130 0.595 ;
+        RECT 3.515 0.735 3.685 0.905 ;
+        RECT 3.515 1.080 3.685 1.955 ;
+        RECT 3.515 1.080 4.130 1.250 ;
+        RECT 3.515 1.785 3.995 1.955 ;
+        RECT 3.825 1.785 3.995 1.955 ;
+        RECT 3.890 1.080 4.220 1.250 ;
+        RECT 3.960 0.300 4.130 0.630 ;
+        RECT 3.960 1.080 4.130 1.250 ;
+        RECT 4.220 1.630 4.390 2.300 ;
+        RECT 4.220 2.125 4.390 2.295 ;
+        RECT 4.640 0.415 4.810 0.745 ;
+        RECT 4.640 1.630 4.810 2.720 ;
+        RECT 5.085 0.000 5.255 0.630 ;
+        RECT 5.085 1.785 5.255 1.955 ;
+        RECT 5.085 1.785 5.255 2.265 ;
+        RECT 5.085 2.095 7.490 2.265 ;
+        RECT 5.665 0.425 5.835 0.820 ;
+        RECT 5.665 0.425 6.695 0.595 ;
+        RECT 5.665 0.650 5.835 0.820 ;
+        RECT 5.670 0.990 6.000 1.160 ;
+        RECT 5.750 0.990 6.295 1.160 ;
+        RECT 5.750 1.105 5.920 1.755 ;
+        RECT 5.750 1.105 6.295 1.275 ;
+        RECT 5.750 1.585 7.700 1.755 ;
+        RECT 6.125 0.990 6.295 1.275 ;
+        RECT 6.125 1.105 6.295 1.275 ;
+        RECT 6.525 0.300 6.695 0.630 ;
+        RECT 6.525 0.425 6.695 0.595 ;
+        RECT 7.205 0.415 7.375 0.745 ;
+        RECT 7.205 0.565 7.375 0.935 ;
+        RECT 7.205 0.765 7.375 0.935 ;
+        RECT 7.320 2.090 7.490 2.420 ;
+        RECT 7.320 2.125 7.490 2.295 ;
+        RECT 7.450 1.585 7.780 1.755 ;
+        RECT 7.530 1.585 7.700 1.840 ;
+        RECT 7.530 1.670 8.285 1.840 ;
+        RECT 7.635 0.425 7.805 0.595 ;
+        RECT 7.635 0.425 7.910 0.595 ;
+        RECT 7.740 0.415 7.910 0.745 ;
+        RECT 7.740 0.565 7.910 1.330 ;
+        RECT 7.740 1.160 8.870 1.330 ;
+        RECT 7.740 2.090 7.910 2.720 ;
+        RECT 8.115 0.765 8.285 0.935 ;
+        RECT 8.115 0.765 8.285 0.990 ;
+        RECT 8.115 0.820 9.515 0.990 ;
+        RECT 8.115 1.670 8.285 2.265 ;
+        RECT 8.115 2.095 8.660 2.265 ;
+        RECT 8.490 0.300 8.660 0.630 ;
+        RECT 8.490 0.425 8.765 0.595 ;
+        RECT 8.490 2.090 8.660 2.420 ;
+        RECT 8.595 0.425 8.765 0.595 ;
+        RECT 8.620 1.245 8.950 1.415 ;
+        RECT 8.700 1.160 8.870 1.415 ;
+        RECT 8.910 2.090 9.080 2.720 ;
+        RECT 9.050 0.000 9.220 0.630 ;
+        RECT 9.325 1.160 9.655 1.330 ;
+        RECT 9.345 0.765 9.515 0.935 ;
+        RECT 9.345 0.765 9.515 0.990 ;
+        RECT 9.345 1.160 9.515 1.615 ;
+        RECT 9.345 1.445 9.515 1.615 ;
+        RECT 9.345 2.125 9.515 2.295 ;
+        RECT 9.345 2.125 10.245 2.295 ;
+        RECT 9.845 0.415 10.015 0.745 ;
+        RECT 9.845 0.425 10.015 0.595 ;
+        RECT 10.075 1.630 10.245 2.300 ;
+        RECT 10.265 0.565 10.435 0.935 ;
+        RECT 10.265 0.565 10.665 0.735 ;
+        RECT 10.265 0.765 10.435 0.935 ;
+        RECT 10.435 0.735 10.495 0.745 ;
+        RECT 10.495 0.415 10.665 0.745 ;
+        RECT 10.495 1.630 10.665 2.720 ;
+        RECT 11.030 0.415 11.200 0.745 ;
+        RECT 11.030 0.425 11.200 0.595 ;
+        RECT 11.275 1.160 11.605 1.330 ;
+        RECT 11.355 1.160 11.525 1.415 ;
+        RECT 11.355 1.245 11.525 1.415 ;
+        RECT 11.705 0.000 11.875 0.630 ;
+        RECT 11.850 2.090 12.020 2.720 ;
+        RECT 11.955 0.820 12.125 0.990 ;
+        RECT 11.955 0.820 12.125 1.075 ;
+        RECT 11.955 0.905 12.700 1.075 ;
+        RECT 12.270 0.300 12.440 0.630 ;
+        RECT 12.270 0.425 12.440 0.595 ;
+        RECT 12.270 2.090 12.440 2.420 ;
+        RECT 12.270 2.125 12.440 2.295 ;
+        RECT 12.530 0.905 12.700 1.415 ;
+        RECT 12.530 1.245 13.170 1.415 ;
+        RECT 12.790 0.000 12.960 0.630 ;
+        RECT 12.790 2.090 12.960 2.720 ;
+        RECT 12.895 0.820 13.065 0.990 ;
+        RECT 12.895 0.820 14.030 0.990 ;
+        RECT 12.920 1.245 13.250 1.415 ;
+        RECT 13.000 1.245 13.170 1.415 ;
+        RECT 13.210 0.300 13.380 0.630 ;
+        RECT 13.210 0.425 13.380 0.595 ;
+        RECT 13.210 1.670 13.380 2.265 ;
+        RECT 13.210 1.670 14.030 1.840 ;
+        RECT 13.210 2.090 13.380 2.420 ;
+        RECT 13.470 1.160 13.640 1.330 ;
+        RECT 13.470 1.160 13.640 1.415 ;
+        RECT 13.470 1.245 14.115 1.415 ;
+        RECT 13.730 0.300 13.900 0.630 ;
+        RECT 13.730 0.425 14.030 0.595 ;
+        RECT 13.730 2.090 13.900 2.420 ;
+        RECT 13.730 2.095 14.030 2.265 ;
+        RECT 13.860 0.425 14.030 0.595 ;
+        RECT 13.860 0.820 14.030 0.990 ;
+        RECT 13.860 1.245 14.030 1.840 ;
+        RECT 13.860 2.095 14.030 2.265 ;
+        RECT 13.910 1.245 14.240 1.415 ;
+        RECT 14.250 0.000 14.420 0.630 ;
+        RECT 14.250 2.090 14.420 2.720 ;
       LAYER met1 ;
         RECT 0.145 0.425 0.315 2.295 ;
-        RECT 0.145 0.425 0.980 0.595 ;
-        RECT 0.145 2.125 0.980 2.295 ;
-        RECT 0.750 0.395 1.040 0.625 ;
-        RECT 0.750 2.095 1.040 2.325 ;
-        RECT 0.960 1.075 1.250 1.305 ;
-        RECT 1.020 1.105 1.695 1.275 ;
-        RECT 1.525 0.765 1.695 1.615 ;
-        RECT 1.525 0.765 1.820 0.935 ;
-        RECT 1.525 1.445 2.550 1.615 ;
-        RECT 1.590 0.535 1.880 0.765 ;
-        RECT 1.590 1.415 1.880 1.645 ;
-        RECT 1.650 0.565 1.820 0.935 ;
-        RECT 1.650 0.765 3.335 0.935 ;
-        RECT 1.650 1.445 1.820 1.615 ;
-        RECT 2.110 0.395 2.400 0.625 ;
-        RECT 2.170 0.425 4.225 0.595 ;
-        RECT 2.320 1.555 2.610 1.785 ;
-        RECT 2.380 1.445 2.550 1.755 ;
-        RECT 2.530 1.075 2.820 1.305 ;
-        RECT 2.530 2.095 2.820 2.325 ;
-        RECT 2.590 1.105 3.045 1.275 ;
-        RECT 2.590 2.125 3.045 2.295 ;
-        RECT 2.820 1.275 2.875 1.305 ;
-        RECT 2.820 2.095 2.875 2.125 ;
-        RECT 2.875 1.105 3.045 2.295 ;
-        RECT 2.875 2.125 4.485 2.295 ;
-        RECT 3.105 0.735 3.395 0.965 ;
-        RECT 3.550 0.735 3.840 0.965 ;
-        RECT 3.610 0.765 4.800 0.935 ;
-        RECT 3.995 0.395 4.285 0.625 ;
-        RECT 3.995 0.935 4.285 1.050 ;
-        RECT 3.995 1.050 4.285 1.280 ;
-        RECT 4.055 1.080 4.225 1.615 ;
-        RECT 4.055 1.445 5.835 1.615 ;
-        RECT 4.070 0.865 4.215 1.010 ;
-        RECT 4.255 2.095 4.545 2.325 ;
-        RECT 4.630 0.425 4.800 0.935 ;
-        RECT 4.630 0.425 5.835 0.595 ;
-        RECT 5.605 0.395 5.895 0.625 ;
-        RECT 5.605 0.960 5.895 1.190 ;
-        RECT 5.605 2.095 5.895 2.325 ;
-        RECT 5.665 0.990 5.835 1.275 ;
-        RECT 5.665 1.105 7.440 1.275 ;
+        RECT 0.145 0.425 0.885 0.595 ;
+        RECT 0.145 2.125 0.885 2.295 ;
+        RECT 0.655 0.395 0.945 0.625 ;
+        RECT 0.655 2.095 0.945 2.325 ;
+        RECT 0.865 1.215 1.155 1.445 ;
+        RECT 0.925 1.245 1.095 1.615 ;
+        RECT 0.925 1.445 1.985 1.615 ;
+        RECT 1.495 0.395 1.785 0.625 ;
+        RECT 1.555 0.425 3.240 0.595 ;
+        RECT 1.755 1.615 1.815 1.640 ;
+        RECT 1.755 1.640 2.045 1.870 ;
+        RECT 1.815 1.445 1.985 1.840 ;
+        RECT 1.925 0.735 2.215 0.965 ;
+        RECT 1.985 0.765 3.685 0.935 ;
+        RECT 2.225 1.555 2.515 1.785 ;
+        RECT 2.285 1.445 2.455 1.755 ;
+        RECT 2.285 1.445 2.665 1.615 ;
+        RECT 2.435 1.075 2.725 1.305 ;
+        RECT 2.435 1.305 2.495 1.445 ;
+        RECT 2.495 1.105 2.665 1.615 ;
+        RECT 2.845 1.415 3.135 1.645 ;
+        RECT 2.845 2.065 3.135 2.295 ;
+        RECT 2.905 1.445 3.685 1.615 ;
+        RECT 2.905 2.095 3.075 2.295 ;
+        RECT 2.905 2.125 4.390 2.295 ;
+        RECT 3.010 0.395 3.300 0.625 ;
+        RECT 3.455 0.705 3.745 0.935 ;
+        RECT 3.515 0.735 3.685 1.615 ;
+        RECT 3.765 1.755 4.055 1.985 ;
+        RECT 3.825 1.785 5.255 1.955 ;
+        RECT 3.900 1.050 4.190 1.280 ;
+        RECT 3.960 1.080 4.130 1.275 ;
+        RECT 3.960 1.105 4.600 1.275 ;
+        RECT 4.160 2.095 4.450 2.325 ;
+        RECT 4.430 0.765 4.600 1.275 ;
+        RECT 4.430 0.765 5.835 0.935 ;
+        RECT 5.025 1.755 5.315 1.985 ;
+        RECT 5.145 1.385 5.435 1.615 ;
+        RECT 5.205 1.415 5.375 1.615 ;
+        RECT 5.205 1.445 5.835 1.615 ;
+        RECT 5.605 0.620 5.895 0.850 ;
+        RECT 5.665 0.650 5.835 0.935 ;
         RECT 5.665 1.445 5.835 1.955 ;
-        RECT 5.665 1.785 6.295 1.955 ;
-        RECT 5.665 2.125 10.550 2.295 ;
-        RECT 6.065 1.755 6.355 1.985 ;
-        RECT 6.125 1.785 9.235 1.955 ;
-        RECT 6.445 0.395 6.735 0.625 ;
-        RECT 6.505 0.425 7.545 0.595 ;
-        RECT 6.895 0.735 7.185 0.965 ;
-        RECT 6.955 0.765 8.065 0.935 ;
-        RECT 7.210 1.130 7.500 1.360 ;
-        RECT 7.270 1.105 7.440 1.330 ;
-        RECT 7.315 0.395 7.605 0.625 ;
-        RECT 7.895 0.425 8.065 0.935 ;
-        RECT 7.895 0.425 9.550 0.595 ;
-        RECT 8.045 1.215 8.335 1.445 ;
-        RECT 8.105 1.245 8.275 1.955 ;
-        RECT 8.520 1.415 8.810 1.645 ;
-        RECT 8.580 1.445 10.075 1.615 ;
-        RECT 8.865 0.735 9.155 0.965 ;
-        RECT 8.925 0.765 10.075 0.935 ;
-        RECT 9.005 1.755 9.295 1.985 ;
-        RECT 9.320 0.395 9.610 0.625 ;
-        RECT 9.635 1.075 9.925 1.305 ;
-        RECT 9.695 1.105 10.760 1.275 ;
-        RECT 9.845 0.535 10.135 0.765 ;
-        RECT 9.845 1.470 10.135 1.700 ;
-        RECT 9.905 0.565 10.075 0.935 ;
-        RECT 9.905 1.445 10.075 1.670 ;
-        RECT 10.380 1.785 10.550 2.295 ;
-        RECT 10.380 1.785 10.760 1.955 ;
-        RECT 10.530 1.555 10.820 1.785 ;
-        RECT 10.590 1.105 10.760 1.755 ;
-        RECT 10.590 1.585 10.760 1.955 ;
-        RECT 10.740 0.395 11.030 0.625 ;
-        RECT 10.740 2.095 11.030 2.325 ;
-        RECT 10.800 0.425 11.355 0.595 ;
-        RECT 10.800 2.125 11.230 2.295 ;
-        RECT 11.030 2.095 11.060 2.125 ;
-        RECT 11.060 1.105 11.230 2.295 ;
-        RECT 11.060 1.105 11.355 1.275 ;
-        RECT 11.185 0.425 11.355 1.275 ;
-        RECT 11.185 1.105 11.700 1.275 ;
-        RECT 11.470 1.215 11.760 1.445 ;
-        RECT 11.530 1.105 11.700 1.415 ;
-        RECT 11.680 0.395 11.970 0.625 ;
-        RECT 11.680 2.095 11.970 2.325 ;
-        RECT 11.740 0.425 13.195 0.595 ;
-        RECT 11.740 2.125 12.820 2.295 ;
-        RECT 11.940 0.790 12.230 1.020 ;
-        RECT 12.000 0.765 12.170 0.990 ;
-        RECT 12.000 0.765 12.560 0.935 ;
-        RECT 12.230 0.935 12.330 0.965 ;
-        RECT 12.330 0.735 12.620 0.965 ;
-        RECT 12.460 1.215 12.750 1.445 ;
-        RECT 12.520 1.245 12.690 1.615 ;
-        RECT 12.520 1.445 13.195 1.615 ;
-        RECT 12.650 1.445 12.820 2.295 ;
-        RECT 13.025 0.425 13.195 1.615 ;
+        RECT 5.665 1.785 11.035 1.955 ;
+        RECT 6.065 1.075 6.355 1.305 ;
+        RECT 6.125 1.105 8.660 1.275 ;
+        RECT 6.465 0.395 6.755 0.625 ;
+        RECT 6.525 0.425 7.805 0.595 ;
+        RECT 7.145 0.735 7.435 0.965 ;
+        RECT 7.205 0.765 8.285 0.935 ;
+        RECT 7.260 2.095 7.550 2.325 ;
+        RECT 7.320 2.125 9.515 2.295 ;
+        RECT 7.575 0.395 7.865 0.625 ;
+        RECT 8.055 0.735 8.345 0.965 ;
+        RECT 8.490 0.425 8.660 1.275 ;
+        RECT 8.490 0.425 8.765 0.595 ;
+        RECT 8.535 0.395 8.825 0.625 ;
+        RECT 9.285 0.735 9.575 0.965 ;
+        RECT 9.285 1.415 9.575 1.645 ;
+        RECT 9.285 2.095 9.575 2.325 ;
+        RECT 9.345 0.765 10.435 0.935 ;
+        RECT 9.345 1.445 11.525 1.615 ;
+        RECT 9.785 0.395 10.075 0.625 ;
+        RECT 9.845 0.425 11.200 0.595 ;
+        RECT 10.205 0.735 10.495 0.965 ;
+        RECT 10.805 1.755 11.095 1.985 ;
+        RECT 10.970 0.395 11.260 0.625 ;
+        RECT 11.295 1.215 11.585 1.445 ;
+        RECT 11.355 1.245 11.525 1.615 ;
+        RECT 11.355 1.445 12.700 1.615 ;
+        RECT 11.895 0.790 12.185 1.020 ;
+        RECT 11.955 0.425 12.125 0.990 ;
+        RECT 11.955 0.425 12.440 0.595 ;
+        RECT 12.125 0.595 12.210 0.625 ;
+        RECT 12.210 0.395 12.500 0.625 ;
+        RECT 12.210 2.095 12.500 2.325 ;
+        RECT 12.270 2.125 13.065 2.295 ;
+        RECT 12.530 0.765 12.700 1.615 ;
+        RECT 12.530 0.765 13.065 0.935 ;
+        RECT 12.700 0.935 12.835 1.020 ;
+        RECT 12.835 0.790 13.125 1.020 ;
+        RECT 12.895 0.765 13.065 0.990 ;
+        RECT 12.895 1.785 13.065 2.295 ;
+        RECT 12.895 1.785 13.170 1.955 ;
+        RECT 12.940 1.215 13.230 1.445 ;
+        RECT 13.000 1.245 13.170 1.955 ;
+        RECT 13.150 0.395 13.440 0.625 ;
+        RECT 13.210 0.425 13.640 0.595 ;
+        RECT 13.410 1.130 13.700 1.360 ;
+        RECT 13.440 0.595 13.470 0.625 ;
+        RECT 13.470 0.425 13.640 1.330 ;
+        RECT 13.800 0.395 14.090 0.625 ;
+        RECT 13.800 0.790 14.090 1.020 ;
+        RECT 13.800 2.065 14.090 2.295 ;
+        RECT 13.860 0.425 14.030 2.265 ;
+        RECT 13.860 0.820 14.030 0.990 ;
   END
 END kr_hd__ipdco_2
 

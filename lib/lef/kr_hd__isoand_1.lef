@@ -14,7 +14,7 @@ MACRO kr_hd__isoand_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.305 1.245 0.635 1.415 ;
+        RECT 0.725 1.660 1.055 1.830 ;
     END
   END A
   PIN SLEEP_B
@@ -22,7 +22,7 @@ MACRO kr_hd__isoand_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.185 1.075 1.515 1.245 ;
+        RECT 0.305 1.160 0.635 1.330 ;
     END
   END SLEEP_B
   PIN VGND
@@ -64,42 +64,44 @@ MACRO kr_hd__isoand_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.510 2.050 1.680 2.380 ;
-        RECT 1.510 2.125 1.680 2.295 ;
-        RECT 1.535 0.415 1.705 0.745 ;
-        RECT 1.535 0.565 1.705 0.735 ;
+        RECT 1.950 0.415 2.120 0.745 ;
+        RECT 1.950 0.425 2.120 0.595 ;
+        RECT 1.950 1.630 2.120 2.300 ;
+        RECT 1.950 1.785 2.120 1.955 ;
     END
   END X
   OBS
       LAYER li1 ;
         RECT 0.000 -0.085 2.300 0.085 ;
         RECT 0.000 2.635 2.300 2.805 ;
-        RECT 0.175 0.000 0.345 0.745 ;
+        RECT 0.175 0.415 0.345 0.745 ;
+        RECT 0.175 0.565 0.345 0.735 ;
         RECT 0.175 2.090 0.345 2.720 ;
-        RECT 0.595 0.415 0.765 0.745 ;
-        RECT 0.595 2.090 0.765 2.420 ;
-        RECT 0.595 2.125 0.765 2.295 ;
-        RECT 1.015 0.415 1.185 0.745 ;
-        RECT 1.015 0.565 1.185 0.735 ;
-        RECT 1.015 1.670 1.185 1.840 ;
-        RECT 1.015 1.670 1.915 1.840 ;
-        RECT 1.040 2.090 1.210 2.720 ;
-        RECT 1.665 1.330 1.995 1.500 ;
-        RECT 1.665 1.500 1.745 1.670 ;
-        RECT 1.745 1.330 1.915 1.840 ;
-        RECT 1.955 0.000 2.125 0.745 ;
-        RECT 1.955 2.050 2.125 2.720 ;
+        RECT 0.825 0.415 0.995 0.745 ;
+        RECT 0.825 1.080 0.995 1.275 ;
+        RECT 0.825 1.080 1.910 1.250 ;
+        RECT 0.825 1.105 0.995 1.275 ;
+        RECT 0.825 2.090 0.995 2.420 ;
+        RECT 0.825 2.125 0.995 2.295 ;
+        RECT 1.500 0.000 1.670 0.745 ;
+        RECT 1.500 2.090 1.670 2.720 ;
+        RECT 1.660 1.080 1.990 1.250 ;
       LAYER met1 ;
-        RECT 0.535 2.095 0.825 2.325 ;
-        RECT 0.595 2.125 1.185 2.295 ;
-        RECT 0.955 0.535 1.245 0.765 ;
-        RECT 0.955 1.640 1.245 1.870 ;
-        RECT 1.015 0.565 1.185 2.295 ;
-        RECT 1.015 1.670 1.185 1.840 ;
-        RECT 1.450 2.095 1.740 2.325 ;
-        RECT 1.475 0.535 1.765 0.765 ;
-        RECT 1.510 2.125 1.705 2.295 ;
-        RECT 1.535 0.565 1.705 2.295 ;
+        RECT 0.115 0.535 0.405 0.765 ;
+        RECT 0.175 0.565 0.345 1.955 ;
+        RECT 0.175 1.105 0.995 1.275 ;
+        RECT 0.175 1.785 0.555 1.955 ;
+        RECT 0.385 1.785 0.555 2.295 ;
+        RECT 0.385 2.125 0.995 2.295 ;
+        RECT 0.765 1.075 1.055 1.305 ;
+        RECT 0.765 2.095 1.055 2.325 ;
+        RECT 1.620 0.425 1.790 1.955 ;
+        RECT 1.620 0.425 2.120 0.595 ;
+        RECT 1.620 1.785 2.120 1.955 ;
+        RECT 1.790 0.595 1.890 0.625 ;
+        RECT 1.790 1.755 1.890 1.785 ;
+        RECT 1.890 0.395 2.180 0.625 ;
+        RECT 1.890 1.755 2.180 1.985 ;
   END
 END kr_hd__isoand_1
 

@@ -6,7 +6,7 @@ MACRO kr_hd__lsxc_1
   CLASS CORE ;
   FOREIGN kr_hd__lsxc_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 10.120 BY 2.720 ;
+  SIZE 9.660 BY 2.720 ;
   SYMMETRY X Y ;
   SITE unithd ;
   PIN A
@@ -14,17 +14,23 @@ MACRO kr_hd__lsxc_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.230 1.080 1.560 1.250 ;
-        RECT 1.310 1.080 1.950 1.250 ;
-        RECT 1.780 1.080 1.950 1.925 ;
-        RECT 1.780 1.755 1.950 1.925 ;
-        RECT 6.700 1.785 6.870 1.955 ;
-        RECT 6.700 1.785 8.270 1.955 ;
-        RECT 7.315 1.075 7.645 1.245 ;
-        RECT 7.395 1.075 8.270 1.245 ;
-        RECT 8.020 1.160 8.350 1.330 ;
-        RECT 8.100 1.075 8.270 1.330 ;
-        RECT 8.100 1.160 8.270 1.955 ;
+        RECT 2.305 1.330 2.635 1.500 ;
+        RECT 2.365 1.330 5.515 1.500 ;
+        RECT 5.345 1.075 5.515 1.245 ;
+        RECT 5.345 1.075 5.515 1.500 ;
+        RECT 6.320 1.075 6.490 1.245 ;
+        RECT 6.320 1.075 6.630 1.245 ;
+        RECT 6.380 1.075 6.710 1.245 ;
+        RECT 6.460 1.075 6.985 1.245 ;
+        RECT 6.815 0.990 6.985 1.245 ;
+        RECT 6.815 0.990 7.550 1.160 ;
+        RECT 7.380 0.860 7.550 1.160 ;
+        RECT 7.380 0.860 7.970 1.030 ;
+        RECT 7.735 0.860 8.065 1.030 ;
+        RECT 7.800 0.860 7.970 1.415 ;
+        RECT 7.800 1.245 8.920 1.415 ;
+        RECT 8.670 1.160 9.000 1.330 ;
+        RECT 8.750 1.160 8.920 1.415 ;
     END
   END A
   PIN VDDL
@@ -32,7 +38,7 @@ MACRO kr_hd__lsxc_1
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 4.780 0.405 7.350 0.725 ;
+        RECT 3.845 0.405 6.415 0.725 ;
     END
   END VDDL
   PIN VGND
@@ -41,7 +47,7 @@ MACRO kr_hd__lsxc_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 10.120 0.240 ;
+        RECT 0.000 -0.240 9.660 0.240 ;
     END
   END VGND
   PIN VNB
@@ -49,7 +55,8 @@ MACRO kr_hd__lsxc_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 10.120 1.015 ;
+        RECT 0.000 0.000 3.605 1.015 ;
+        RECT 6.575 0.000 9.660 1.015 ;
     END
   END VNB
   PIN VPB
@@ -57,9 +64,9 @@ MACRO kr_hd__lsxc_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 3.270 2.910 ;
-        RECT 2.730 2.265 9.320 3.105 ;
-        RECT 8.780 1.305 10.310 2.910 ;
+        RECT -0.190 1.305 2.335 2.910 ;
+        RECT 1.795 2.265 8.385 3.105 ;
+        RECT 7.845 1.305 9.850 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -68,7 +75,7 @@ MACRO kr_hd__lsxc_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 10.120 2.960 ;
+        RECT 0.000 2.480 9.660 2.960 ;
     END
   END VPWR
   PIN X
@@ -76,144 +83,149 @@ MACRO kr_hd__lsxc_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.205 0.415 0.375 0.745 ;
-        RECT 0.205 0.565 0.375 0.735 ;
-        RECT 0.205 1.630 0.375 2.300 ;
-        RECT 0.205 1.660 0.375 1.830 ;
+        RECT 0.210 0.425 0.380 0.595 ;
+        RECT 0.210 0.425 0.380 1.840 ;
+        RECT 0.210 1.670 0.380 1.840 ;
+        RECT 0.630 0.415 0.800 0.745 ;
+        RECT 0.630 0.425 0.800 0.595 ;
+        RECT 0.630 2.050 0.800 2.380 ;
+        RECT 0.630 2.125 0.800 2.295 ;
     END
   END X
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 10.120 0.085 ;
-        RECT 0.000 2.635 10.120 2.805 ;
-        RECT 0.335 1.080 0.665 1.250 ;
-        RECT 0.415 0.990 0.585 1.250 ;
-        RECT 0.415 0.990 1.060 1.160 ;
-        RECT 0.415 1.080 0.700 1.250 ;
-        RECT 0.530 1.080 0.700 1.500 ;
-        RECT 0.530 1.330 0.820 1.500 ;
-        RECT 0.650 0.000 0.820 0.745 ;
-        RECT 0.650 1.330 0.820 1.615 ;
-        RECT 0.650 1.445 0.820 1.615 ;
-        RECT 0.650 2.090 0.820 2.720 ;
-        RECT 0.700 1.160 0.820 1.330 ;
-        RECT 0.890 0.990 1.060 1.160 ;
-        RECT 0.995 0.565 1.165 0.735 ;
-        RECT 0.995 0.565 1.270 0.735 ;
-        RECT 1.100 0.415 1.270 0.745 ;
-        RECT 1.100 2.090 1.270 2.420 ;
-        RECT 1.230 1.660 1.560 1.830 ;
-        RECT 1.310 1.445 1.480 1.615 ;
-        RECT 1.310 1.445 1.480 1.830 ;
-        RECT 1.520 2.090 1.690 2.420 ;
-        RECT 1.520 2.125 1.690 2.295 ;
-        RECT 1.780 0.000 1.950 0.745 ;
-        RECT 2.040 2.090 2.210 2.420 ;
-        RECT 2.040 2.125 2.210 2.295 ;
-        RECT 2.145 0.565 2.315 1.275 ;
-        RECT 2.145 0.565 2.630 0.735 ;
-        RECT 2.145 1.105 2.315 1.275 ;
-        RECT 2.170 1.585 2.500 1.755 ;
-        RECT 2.250 1.585 2.840 1.755 ;
-        RECT 2.315 0.735 2.460 0.745 ;
-        RECT 2.460 0.415 2.630 0.745 ;
-        RECT 2.460 0.425 2.630 0.595 ;
-        RECT 2.460 2.090 2.630 2.420 ;
-        RECT 2.630 1.075 2.960 1.245 ;
-        RECT 2.670 1.445 2.840 1.615 ;
-        RECT 2.670 1.445 2.840 1.755 ;
-        RECT 2.785 1.075 3.300 1.245 ;
-        RECT 2.880 0.000 3.050 0.745 ;
-        RECT 2.880 2.090 3.050 2.720 ;
-        RECT 3.050 1.585 3.380 1.755 ;
-        RECT 3.130 1.075 3.300 1.755 ;
-        RECT 3.130 1.585 5.310 1.755 ;
-        RECT 3.365 0.425 3.535 0.595 ;
-        RECT 3.365 0.425 3.995 0.595 ;
-        RECT 3.365 2.125 3.535 2.295 ;
-        RECT 3.365 2.125 7.290 2.295 ;
-        RECT 3.825 0.425 3.995 1.275 ;
-        RECT 3.825 1.105 3.995 1.275 ;
-        RECT 4.840 0.400 5.010 0.730 ;
-        RECT 4.840 0.480 5.010 0.650 ;
-        RECT 5.140 1.245 5.310 1.755 ;
-        RECT 5.140 1.245 6.030 1.415 ;
-        RECT 5.440 0.400 5.610 0.730 ;
-        RECT 5.440 0.480 5.610 0.650 ;
-        RECT 5.860 0.400 6.030 0.730 ;
-        RECT 5.860 0.480 6.030 1.415 ;
-        RECT 5.860 0.905 6.870 1.075 ;
-        RECT 5.860 1.245 6.450 1.415 ;
-        RECT 6.030 1.075 6.450 1.245 ;
-        RECT 6.280 0.400 6.450 0.730 ;
-        RECT 6.280 0.480 6.450 0.650 ;
-        RECT 6.280 1.245 6.450 1.615 ;
-        RECT 6.280 1.445 7.810 1.615 ;
-        RECT 6.700 0.400 6.870 0.730 ;
-        RECT 6.700 0.480 6.870 1.075 ;
-        RECT 7.120 0.400 7.290 0.730 ;
-        RECT 7.120 0.480 7.290 0.650 ;
-        RECT 7.120 2.125 7.290 2.295 ;
-        RECT 7.640 1.445 7.810 1.615 ;
-        RECT 7.890 0.000 8.060 0.745 ;
-        RECT 8.310 0.415 8.480 0.745 ;
-        RECT 8.310 0.425 8.480 0.595 ;
-        RECT 8.885 0.425 9.055 0.595 ;
-        RECT 8.885 0.425 9.055 1.615 ;
-        RECT 8.885 1.445 9.055 1.615 ;
+        RECT 0.000 -0.085 9.660 0.085 ;
+        RECT 0.000 2.635 9.660 2.805 ;
+        RECT 0.210 2.050 0.380 2.720 ;
+        RECT 0.760 1.330 1.090 1.500 ;
+        RECT 0.840 1.330 1.485 1.500 ;
+        RECT 1.075 0.000 1.245 0.635 ;
+        RECT 1.075 2.090 1.245 2.720 ;
+        RECT 1.315 1.330 1.485 1.750 ;
+        RECT 1.315 1.580 1.905 1.750 ;
+        RECT 1.525 0.305 1.695 0.635 ;
+        RECT 1.525 0.425 1.695 0.595 ;
+        RECT 1.525 2.090 1.695 2.420 ;
+        RECT 1.655 0.905 1.985 1.075 ;
+        RECT 1.655 1.580 1.985 1.750 ;
+        RECT 1.735 0.905 2.325 1.075 ;
+        RECT 1.735 1.580 1.905 1.750 ;
+        RECT 1.945 0.000 2.115 0.635 ;
+        RECT 1.945 2.090 2.115 2.420 ;
+        RECT 1.945 2.125 2.115 2.295 ;
+        RECT 1.945 2.125 7.340 2.295 ;
+        RECT 2.155 0.905 2.325 1.160 ;
+        RECT 2.155 0.990 4.990 1.160 ;
+        RECT 2.365 0.305 2.535 0.635 ;
+        RECT 2.365 0.425 2.535 0.595 ;
+        RECT 3.905 0.400 4.075 0.730 ;
+        RECT 3.905 0.480 4.075 0.650 ;
+        RECT 4.505 0.400 4.675 0.730 ;
+        RECT 4.505 0.480 4.675 0.650 ;
+        RECT 4.820 0.990 4.990 1.160 ;
+        RECT 4.820 0.990 5.095 1.160 ;
+        RECT 4.925 0.400 5.095 0.730 ;
+        RECT 4.925 0.480 5.095 1.160 ;
+        RECT 5.345 0.400 5.515 0.730 ;
+        RECT 5.345 0.480 5.515 0.650 ;
+        RECT 5.765 0.400 5.935 0.730 ;
+        RECT 5.765 0.480 5.935 1.615 ;
+        RECT 5.765 1.445 5.935 1.615 ;
+        RECT 6.185 0.400 6.355 0.730 ;
+        RECT 6.185 0.480 6.355 0.650 ;
+        RECT 6.320 1.445 6.490 1.615 ;
+        RECT 6.320 1.445 6.985 1.615 ;
+        RECT 6.815 0.425 6.985 0.820 ;
+        RECT 6.815 0.425 7.340 0.595 ;
+        RECT 6.815 0.650 6.985 0.820 ;
+        RECT 6.815 1.415 6.985 1.615 ;
+        RECT 6.815 1.415 7.550 1.585 ;
+        RECT 7.170 0.305 7.340 0.635 ;
+        RECT 7.170 1.755 7.340 1.925 ;
+        RECT 7.170 1.755 7.340 2.295 ;
+        RECT 7.170 1.755 7.970 1.925 ;
+        RECT 7.300 1.330 7.630 1.500 ;
+        RECT 7.380 1.330 7.550 1.500 ;
+        RECT 7.380 1.330 7.550 1.585 ;
+        RECT 7.590 0.000 7.760 0.635 ;
+        RECT 7.800 1.585 7.970 1.925 ;
+        RECT 7.800 1.585 8.445 1.755 ;
+        RECT 8.035 0.305 8.205 0.635 ;
+        RECT 8.035 0.425 8.235 0.595 ;
+        RECT 8.065 0.425 8.235 0.595 ;
+        RECT 8.065 2.090 8.235 2.420 ;
+        RECT 8.065 2.125 8.235 2.295 ;
+        RECT 8.195 1.585 8.525 1.755 ;
+        RECT 8.275 0.820 8.445 0.990 ;
+        RECT 8.275 0.820 9.130 0.990 ;
+        RECT 8.510 0.000 8.680 0.635 ;
+        RECT 8.510 2.090 8.680 2.420 ;
+        RECT 8.960 0.415 9.130 0.745 ;
+        RECT 8.960 0.565 9.130 0.990 ;
+        RECT 8.960 2.090 9.130 2.720 ;
       LAYER met1 ;
-        RECT 0.145 0.535 0.435 0.765 ;
-        RECT 0.145 1.630 0.435 1.860 ;
-        RECT 0.205 0.565 0.375 1.830 ;
-        RECT 0.590 1.415 0.880 1.645 ;
-        RECT 0.650 1.445 0.820 2.295 ;
-        RECT 0.650 2.125 1.690 2.295 ;
-        RECT 0.830 0.960 1.120 1.190 ;
-        RECT 0.890 0.765 1.060 1.160 ;
-        RECT 0.890 0.765 1.165 0.935 ;
-        RECT 0.935 0.535 1.225 0.765 ;
-        RECT 0.995 0.565 1.165 0.935 ;
-        RECT 0.995 0.765 2.955 0.935 ;
-        RECT 1.060 0.935 1.120 0.960 ;
-        RECT 1.250 1.415 1.540 1.645 ;
-        RECT 1.310 1.105 1.480 1.615 ;
-        RECT 1.310 1.105 2.315 1.275 ;
-        RECT 1.460 2.095 1.750 2.325 ;
-        RECT 1.480 1.275 1.540 1.415 ;
-        RECT 1.720 1.725 2.010 1.955 ;
-        RECT 1.780 1.755 1.950 1.955 ;
-        RECT 1.780 1.785 6.870 1.955 ;
-        RECT 1.980 2.095 2.270 2.325 ;
-        RECT 2.040 2.125 3.535 2.295 ;
-        RECT 2.085 1.075 2.375 1.305 ;
-        RECT 2.400 0.395 2.690 0.625 ;
-        RECT 2.460 0.425 3.535 0.595 ;
-        RECT 2.610 1.415 2.900 1.645 ;
-        RECT 2.670 1.445 2.955 1.615 ;
-        RECT 2.785 0.765 2.955 1.615 ;
-        RECT 3.305 0.395 3.595 0.625 ;
-        RECT 3.305 2.095 3.595 2.325 ;
-        RECT 3.765 1.075 4.055 1.305 ;
-        RECT 3.825 1.105 7.185 1.275 ;
-        RECT 4.780 0.435 7.350 0.695 ;
-        RECT 4.780 0.450 5.070 0.680 ;
-        RECT 5.065 0.435 5.385 0.695 ;
-        RECT 5.380 0.450 5.670 0.680 ;
-        RECT 6.220 0.450 6.510 0.680 ;
-        RECT 6.640 1.755 6.930 1.985 ;
-        RECT 7.015 1.105 7.185 1.615 ;
-        RECT 7.015 1.445 7.290 1.615 ;
-        RECT 7.060 0.450 7.350 0.680 ;
-        RECT 7.060 2.095 7.350 2.325 ;
-        RECT 7.120 1.445 7.290 2.295 ;
-        RECT 7.580 1.415 7.870 1.645 ;
-        RECT 7.640 1.445 9.055 1.615 ;
-        RECT 8.250 0.395 8.540 0.625 ;
-        RECT 8.310 0.425 9.055 0.595 ;
-        RECT 8.825 0.395 9.115 0.625 ;
-        RECT 8.825 1.415 9.115 1.645 ;
+        RECT 0.150 0.395 0.440 0.625 ;
+        RECT 0.150 1.640 0.440 1.870 ;
+        RECT 0.210 0.425 0.800 0.595 ;
+        RECT 0.210 1.670 0.380 2.295 ;
+        RECT 0.210 2.125 0.800 2.295 ;
+        RECT 0.440 0.395 0.570 0.425 ;
+        RECT 0.440 0.595 0.570 0.625 ;
+        RECT 0.570 0.395 0.860 0.625 ;
+        RECT 0.570 2.095 0.860 2.325 ;
+        RECT 1.315 0.425 1.485 2.295 ;
+        RECT 1.315 0.425 1.695 0.595 ;
+        RECT 1.315 2.125 2.115 2.295 ;
+        RECT 1.465 0.395 1.755 0.625 ;
+        RECT 1.630 0.765 1.800 1.615 ;
+        RECT 1.630 0.765 2.535 0.935 ;
+        RECT 1.630 1.445 1.905 1.615 ;
+        RECT 1.675 1.550 1.965 1.780 ;
+        RECT 1.735 1.445 1.905 1.750 ;
+        RECT 1.735 1.445 2.535 1.615 ;
+        RECT 1.885 2.095 2.175 2.325 ;
+        RECT 2.305 0.395 2.595 0.625 ;
+        RECT 2.305 0.625 2.365 0.765 ;
+        RECT 2.365 0.425 2.535 0.935 ;
+        RECT 2.365 1.445 2.535 2.295 ;
+        RECT 2.365 2.125 8.235 2.295 ;
+        RECT 3.845 0.435 6.415 0.695 ;
+        RECT 3.845 0.450 4.135 0.680 ;
+        RECT 4.130 0.435 4.450 0.695 ;
+        RECT 4.445 0.450 4.735 0.680 ;
+        RECT 4.760 0.960 5.050 1.190 ;
+        RECT 4.820 0.990 4.990 1.275 ;
+        RECT 4.820 1.105 5.095 1.275 ;
+        RECT 4.925 1.105 5.095 1.615 ;
+        RECT 4.925 1.445 6.490 1.615 ;
+        RECT 5.285 0.450 5.575 0.680 ;
+        RECT 5.285 1.045 5.575 1.275 ;
+        RECT 5.345 1.075 5.515 1.275 ;
+        RECT 5.345 1.105 6.490 1.275 ;
+        RECT 5.705 1.415 5.995 1.645 ;
+        RECT 5.765 1.445 5.935 1.615 ;
+        RECT 6.125 0.450 6.415 0.680 ;
+        RECT 6.260 1.045 6.550 1.275 ;
+        RECT 6.260 1.415 6.550 1.645 ;
+        RECT 6.320 1.075 6.490 1.275 ;
+        RECT 6.755 0.620 7.045 0.850 ;
+        RECT 6.815 0.650 6.985 1.955 ;
+        RECT 6.815 1.785 7.340 1.955 ;
+        RECT 6.985 1.725 7.110 1.785 ;
+        RECT 7.110 1.725 7.400 1.955 ;
+        RECT 7.170 1.755 7.340 1.955 ;
+        RECT 7.320 1.300 7.610 1.530 ;
+        RECT 7.380 0.765 7.550 1.500 ;
+        RECT 7.380 0.765 8.445 0.935 ;
+        RECT 8.005 0.395 8.295 0.625 ;
+        RECT 8.005 2.095 8.295 2.325 ;
+        RECT 8.065 0.425 9.515 0.595 ;
+        RECT 8.065 2.125 9.515 2.295 ;
+        RECT 8.215 0.790 8.505 1.020 ;
+        RECT 8.275 0.765 8.445 0.990 ;
+        RECT 9.345 0.425 9.515 2.295 ;
       LAYER met2 ;
-        RECT 5.095 0.405 5.355 0.725 ;
+        RECT 4.160 0.405 4.420 0.725 ;
   END
 END kr_hd__lsxc_1
 

@@ -6,7 +6,7 @@ MACRO kr_hd__lsxc_2
   CLASS CORE ;
   FOREIGN kr_hd__lsxc_2 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 11.500 BY 2.720 ;
+  SIZE 9.660 BY 2.720 ;
   SYMMETRY X Y ;
   SITE unithd ;
   PIN A
@@ -14,17 +14,22 @@ MACRO kr_hd__lsxc_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 5.220 1.075 5.550 1.245 ;
-        RECT 5.300 1.075 6.145 1.245 ;
-        RECT 5.975 0.765 6.145 0.935 ;
-        RECT 5.975 0.765 6.145 1.245 ;
-        RECT 8.395 1.245 8.725 1.415 ;
-        RECT 8.475 1.245 9.485 1.415 ;
-        RECT 8.915 1.245 9.085 1.415 ;
-        RECT 9.235 1.080 9.565 1.250 ;
-        RECT 9.315 1.080 9.485 1.415 ;
-        RECT 9.315 1.160 9.945 1.330 ;
-        RECT 9.735 1.160 10.065 1.330 ;
+        RECT 0.295 1.080 0.625 1.250 ;
+        RECT 0.375 1.080 1.005 1.250 ;
+        RECT 0.795 1.080 1.125 1.250 ;
+        RECT 0.835 1.080 1.480 1.250 ;
+        RECT 1.310 1.080 1.480 1.275 ;
+        RECT 1.310 1.105 1.480 1.275 ;
+        RECT 4.500 1.105 4.670 1.275 ;
+        RECT 4.500 1.105 4.670 1.615 ;
+        RECT 4.500 1.445 6.625 1.615 ;
+        RECT 6.375 1.075 6.705 1.245 ;
+        RECT 6.455 1.075 6.625 1.615 ;
+        RECT 6.455 1.445 6.625 1.670 ;
+        RECT 6.455 1.500 8.860 1.670 ;
+        RECT 8.610 1.160 8.940 1.330 ;
+        RECT 8.610 1.330 8.690 1.500 ;
+        RECT 8.690 1.160 8.860 1.670 ;
     END
   END A
   PIN VDDL
@@ -32,7 +37,7 @@ MACRO kr_hd__lsxc_2
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 2.685 0.405 5.255 0.725 ;
+        RECT 3.840 0.405 6.410 0.725 ;
     END
   END VDDL
   PIN VGND
@@ -41,7 +46,7 @@ MACRO kr_hd__lsxc_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 11.500 0.240 ;
+        RECT 0.000 -0.240 9.660 0.240 ;
     END
   END VGND
   PIN VNB
@@ -49,7 +54,8 @@ MACRO kr_hd__lsxc_2
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 11.500 1.015 ;
+        RECT 0.000 0.000 3.600 1.015 ;
+        RECT 6.570 0.000 9.660 1.015 ;
     END
   END VNB
   PIN VPB
@@ -57,9 +63,9 @@ MACRO kr_hd__lsxc_2
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 1.175 2.910 ;
-        RECT 0.635 2.265 7.225 3.105 ;
-        RECT 6.685 1.305 11.690 2.910 ;
+        RECT -0.190 1.305 2.330 2.910 ;
+        RECT 1.790 2.265 8.380 3.105 ;
+        RECT 7.840 1.305 9.850 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -68,7 +74,7 @@ MACRO kr_hd__lsxc_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 11.500 2.960 ;
+        RECT 0.000 2.480 9.660 2.960 ;
     END
   END VPWR
   PIN X
@@ -76,126 +82,143 @@ MACRO kr_hd__lsxc_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 10.735 0.415 10.905 0.745 ;
-        RECT 10.735 0.425 10.905 0.595 ;
-        RECT 10.735 1.630 10.905 2.300 ;
-        RECT 10.735 1.660 10.905 1.830 ;
+        RECT 1.520 0.415 1.690 0.745 ;
+        RECT 1.520 0.425 1.690 0.595 ;
+        RECT 1.520 1.630 1.690 2.300 ;
+        RECT 1.520 1.785 1.690 1.955 ;
+        RECT 2.905 0.425 3.075 0.595 ;
+        RECT 2.905 0.425 3.075 1.955 ;
+        RECT 2.905 1.785 3.075 1.955 ;
     END
   END X
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 11.500 0.085 ;
-        RECT 0.000 2.635 11.500 2.805 ;
-        RECT 2.745 0.400 2.915 0.730 ;
-        RECT 2.745 0.480 2.915 0.650 ;
-        RECT 3.345 0.400 3.515 0.730 ;
-        RECT 3.345 0.480 3.515 0.650 ;
-        RECT 3.765 0.400 3.935 0.730 ;
-        RECT 3.765 0.480 3.935 1.585 ;
-        RECT 3.765 1.080 3.935 1.250 ;
-        RECT 3.765 1.415 6.755 1.585 ;
-        RECT 4.185 0.400 4.355 0.730 ;
-        RECT 4.185 0.480 4.355 0.650 ;
-        RECT 4.605 0.400 4.775 0.730 ;
-        RECT 4.605 0.480 4.775 1.075 ;
-        RECT 4.605 0.905 4.775 1.075 ;
-        RECT 5.025 0.400 5.195 0.730 ;
-        RECT 5.025 0.480 5.195 0.650 ;
-        RECT 6.575 1.075 6.905 1.245 ;
-        RECT 6.575 1.245 6.585 1.415 ;
-        RECT 6.585 1.075 6.755 1.585 ;
-        RECT 6.585 1.075 7.705 1.245 ;
-        RECT 6.905 0.000 7.075 0.745 ;
-        RECT 6.905 2.090 7.075 2.420 ;
-        RECT 6.905 2.125 7.075 2.295 ;
-        RECT 7.035 1.585 7.365 1.755 ;
-        RECT 7.115 1.585 7.285 1.840 ;
-        RECT 7.115 1.670 7.285 1.840 ;
-        RECT 7.325 0.415 7.495 0.745 ;
-        RECT 7.325 0.425 7.495 0.595 ;
-        RECT 7.325 2.090 7.495 2.420 ;
-        RECT 7.455 1.075 7.785 1.245 ;
-        RECT 7.535 1.075 8.175 1.245 ;
-        RECT 7.745 0.000 7.915 0.745 ;
-        RECT 8.005 0.905 8.175 1.245 ;
-        RECT 8.005 0.905 8.305 1.075 ;
-        RECT 8.005 2.090 8.175 2.720 ;
-        RECT 8.135 0.565 8.305 1.075 ;
-        RECT 8.135 0.565 8.435 0.735 ;
-        RECT 8.265 0.415 8.435 0.745 ;
-        RECT 8.370 2.125 8.540 2.295 ;
-        RECT 8.370 2.125 8.645 2.295 ;
-        RECT 8.475 1.670 8.645 2.295 ;
-        RECT 8.475 1.670 9.085 1.840 ;
-        RECT 8.915 0.000 9.085 0.745 ;
-        RECT 8.915 1.660 9.085 1.840 ;
-        RECT 8.915 1.660 9.485 1.830 ;
-        RECT 8.915 2.090 9.085 2.420 ;
-        RECT 9.275 1.660 9.605 1.830 ;
-        RECT 9.315 1.585 9.485 1.755 ;
-        RECT 9.315 1.585 9.485 1.830 ;
-        RECT 9.565 0.415 9.735 0.745 ;
-        RECT 9.565 0.565 9.945 0.735 ;
-        RECT 9.565 2.090 9.735 2.420 ;
-        RECT 9.565 2.125 9.735 2.295 ;
-        RECT 9.735 0.735 9.775 0.745 ;
-        RECT 9.775 0.565 9.945 0.935 ;
-        RECT 9.775 0.765 9.945 0.935 ;
-        RECT 10.150 0.000 10.320 0.745 ;
-        RECT 10.315 1.630 10.485 2.720 ;
-        RECT 10.420 0.905 10.590 1.075 ;
-        RECT 10.420 0.905 10.590 1.250 ;
-        RECT 10.420 1.080 10.695 1.250 ;
-        RECT 10.445 1.080 10.775 1.250 ;
-        RECT 11.155 0.000 11.325 0.745 ;
-        RECT 11.155 1.630 11.325 2.720 ;
+        RECT 0.000 -0.085 9.660 0.085 ;
+        RECT 0.000 2.635 9.660 2.805 ;
+        RECT 0.205 0.000 0.375 0.745 ;
+        RECT 0.205 2.010 0.375 2.180 ;
+        RECT 0.205 2.010 0.375 2.265 ;
+        RECT 0.205 2.090 0.375 2.420 ;
+        RECT 0.335 1.660 0.665 1.830 ;
+        RECT 0.375 1.660 1.240 1.830 ;
+        RECT 0.625 0.415 0.795 0.745 ;
+        RECT 0.625 0.565 0.795 0.735 ;
+        RECT 0.625 2.090 0.795 2.420 ;
+        RECT 1.070 0.000 1.240 0.745 ;
+        RECT 1.070 1.500 1.240 1.670 ;
+        RECT 1.070 1.500 1.240 1.830 ;
+        RECT 1.070 2.090 1.240 2.720 ;
+        RECT 1.650 1.080 1.980 1.250 ;
+        RECT 1.730 1.080 2.615 1.250 ;
+        RECT 1.940 0.000 2.110 0.745 ;
+        RECT 1.940 1.630 2.110 2.720 ;
+        RECT 2.445 0.765 2.615 0.935 ;
+        RECT 2.445 0.765 2.615 1.250 ;
+        RECT 2.445 1.445 2.615 1.615 ;
+        RECT 2.445 1.445 2.615 2.350 ;
+        RECT 2.445 2.180 7.815 2.350 ;
+        RECT 3.365 0.765 3.535 0.935 ;
+        RECT 3.365 0.765 3.535 1.075 ;
+        RECT 3.365 0.905 4.070 1.075 ;
+        RECT 3.900 0.400 4.070 0.730 ;
+        RECT 3.900 0.480 4.070 0.650 ;
+        RECT 3.900 0.905 4.070 2.010 ;
+        RECT 3.900 1.840 6.755 2.010 ;
+        RECT 4.500 0.400 4.670 0.730 ;
+        RECT 4.500 0.480 4.670 0.650 ;
+        RECT 4.920 0.400 5.090 0.730 ;
+        RECT 4.920 0.480 5.090 1.275 ;
+        RECT 4.920 1.105 5.195 1.275 ;
+        RECT 5.025 1.105 5.195 1.275 ;
+        RECT 5.340 0.400 5.510 0.730 ;
+        RECT 5.340 0.480 5.510 0.650 ;
+        RECT 5.760 0.400 5.930 0.730 ;
+        RECT 5.760 0.480 5.930 1.075 ;
+        RECT 5.760 0.905 6.035 1.075 ;
+        RECT 5.865 0.905 6.035 1.275 ;
+        RECT 5.865 1.105 6.035 1.275 ;
+        RECT 6.180 0.400 6.350 0.730 ;
+        RECT 6.180 0.480 6.350 0.650 ;
+        RECT 6.585 1.840 6.755 2.010 ;
+        RECT 6.995 1.105 7.165 1.275 ;
+        RECT 6.995 1.105 7.165 1.330 ;
+        RECT 6.995 1.160 7.920 1.330 ;
+        RECT 7.540 0.000 7.710 0.745 ;
+        RECT 7.645 2.125 7.815 2.295 ;
+        RECT 7.645 2.125 7.815 2.350 ;
+        RECT 7.670 1.160 8.000 1.330 ;
+        RECT 7.750 1.160 8.440 1.330 ;
+        RECT 8.010 0.415 8.180 0.745 ;
+        RECT 8.010 0.425 8.180 0.595 ;
+        RECT 8.060 2.090 8.230 2.720 ;
+        RECT 8.270 0.990 8.440 1.160 ;
+        RECT 8.270 0.990 8.440 1.330 ;
+        RECT 8.480 0.000 8.650 0.745 ;
+        RECT 8.480 2.090 8.650 2.420 ;
+        RECT 8.900 0.415 9.070 0.745 ;
+        RECT 8.900 0.425 9.070 0.595 ;
+        RECT 8.900 2.090 9.070 2.420 ;
+        RECT 8.900 2.125 9.070 2.295 ;
+        RECT 9.070 1.660 9.400 1.830 ;
+        RECT 9.150 1.660 9.320 1.925 ;
+        RECT 9.150 1.755 9.320 1.925 ;
       LAYER met1 ;
-        RECT 2.685 0.435 5.255 0.695 ;
-        RECT 2.685 0.450 2.975 0.680 ;
-        RECT 2.970 0.435 3.290 0.695 ;
-        RECT 3.285 0.450 3.575 0.680 ;
-        RECT 3.705 1.050 3.995 1.280 ;
-        RECT 3.765 1.080 3.935 1.275 ;
-        RECT 3.765 1.105 4.775 1.275 ;
-        RECT 4.125 0.450 4.415 0.680 ;
-        RECT 4.545 0.875 4.835 1.105 ;
-        RECT 4.605 0.905 4.775 1.275 ;
-        RECT 4.965 0.450 5.255 0.680 ;
-        RECT 5.915 0.735 6.205 0.965 ;
-        RECT 5.975 0.765 9.085 0.935 ;
-        RECT 6.845 2.095 7.135 2.325 ;
-        RECT 6.905 2.125 8.540 2.295 ;
-        RECT 7.055 1.640 7.345 1.870 ;
-        RECT 7.115 1.670 7.285 1.955 ;
-        RECT 7.115 1.785 9.085 1.955 ;
-        RECT 7.265 0.395 7.555 0.625 ;
-        RECT 7.325 0.425 9.485 0.595 ;
-        RECT 8.310 2.095 8.600 2.325 ;
-        RECT 8.855 1.215 9.145 1.445 ;
-        RECT 8.915 0.765 9.085 1.415 ;
-        RECT 8.915 1.785 9.085 2.295 ;
-        RECT 8.915 2.125 9.735 2.295 ;
-        RECT 9.255 1.555 9.545 1.785 ;
-        RECT 9.315 0.425 9.485 1.755 ;
-        RECT 9.505 2.095 9.795 2.325 ;
-        RECT 9.565 2.125 10.485 2.295 ;
-        RECT 9.715 0.735 10.005 0.965 ;
-        RECT 9.775 0.765 10.590 0.935 ;
-        RECT 10.315 1.105 10.485 2.295 ;
-        RECT 10.315 1.105 10.590 1.275 ;
-        RECT 10.360 0.875 10.650 1.105 ;
-        RECT 10.420 0.765 10.590 1.075 ;
-        RECT 10.420 0.905 10.590 1.275 ;
-        RECT 10.675 0.395 10.965 0.625 ;
-        RECT 10.675 1.630 10.965 1.860 ;
-        RECT 10.735 0.425 11.220 0.595 ;
-        RECT 10.735 1.445 10.905 1.830 ;
-        RECT 10.735 1.445 11.220 1.615 ;
-        RECT 10.905 1.615 10.965 1.630 ;
-        RECT 10.965 0.595 11.050 0.625 ;
-        RECT 11.050 0.425 11.220 1.615 ;
+        RECT 0.145 1.980 0.435 2.210 ;
+        RECT 0.205 0.765 0.375 2.180 ;
+        RECT 0.205 0.765 0.795 0.935 ;
+        RECT 0.565 0.535 0.855 0.765 ;
+        RECT 0.625 0.565 0.795 0.935 ;
+        RECT 0.625 0.765 2.615 0.935 ;
+        RECT 1.010 1.470 1.300 1.700 ;
+        RECT 1.070 1.445 1.240 1.670 ;
+        RECT 1.070 1.445 7.710 1.615 ;
+        RECT 1.250 1.075 1.540 1.305 ;
+        RECT 1.310 1.105 4.670 1.275 ;
+        RECT 1.460 0.395 1.750 0.625 ;
+        RECT 1.460 1.755 1.750 1.985 ;
+        RECT 1.520 0.425 3.075 0.595 ;
+        RECT 1.520 1.785 3.075 1.955 ;
+        RECT 2.385 0.735 2.675 0.965 ;
+        RECT 2.385 1.415 2.675 1.645 ;
+        RECT 2.445 0.765 3.535 0.935 ;
+        RECT 2.445 1.445 2.615 1.615 ;
+        RECT 2.845 0.395 3.135 0.625 ;
+        RECT 2.845 1.755 3.135 1.985 ;
+        RECT 3.305 0.735 3.595 0.965 ;
+        RECT 3.840 0.435 6.410 0.695 ;
+        RECT 3.840 0.450 4.130 0.680 ;
+        RECT 4.125 0.435 4.445 0.695 ;
+        RECT 4.440 0.450 4.730 0.680 ;
+        RECT 4.440 1.075 4.730 1.305 ;
+        RECT 4.965 1.075 5.255 1.305 ;
+        RECT 5.025 1.105 7.165 1.275 ;
+        RECT 5.280 0.450 5.570 0.680 ;
+        RECT 5.805 1.075 6.095 1.305 ;
+        RECT 5.865 1.105 6.035 1.275 ;
+        RECT 6.120 0.450 6.410 0.680 ;
+        RECT 6.525 1.810 6.815 2.040 ;
+        RECT 6.585 0.425 6.755 0.935 ;
+        RECT 6.585 0.425 8.180 0.595 ;
+        RECT 6.585 0.765 7.710 0.935 ;
+        RECT 6.585 1.785 6.755 2.010 ;
+        RECT 6.585 1.785 9.320 1.955 ;
+        RECT 6.935 1.075 7.225 1.305 ;
+        RECT 7.540 0.765 7.710 1.615 ;
+        RECT 7.585 2.095 7.875 2.325 ;
+        RECT 7.645 2.125 9.070 2.295 ;
+        RECT 7.950 0.395 8.240 0.625 ;
+        RECT 8.210 0.960 8.500 1.190 ;
+        RECT 8.270 0.765 8.440 1.160 ;
+        RECT 8.270 0.765 8.650 0.935 ;
+        RECT 8.440 0.935 8.500 0.960 ;
+        RECT 8.480 0.425 8.650 0.935 ;
+        RECT 8.480 0.425 9.070 0.595 ;
+        RECT 8.840 0.395 9.130 0.625 ;
+        RECT 8.840 2.095 9.130 2.325 ;
+        RECT 9.090 1.725 9.380 1.955 ;
+        RECT 9.150 1.755 9.320 1.955 ;
       LAYER met2 ;
-        RECT 3.000 0.405 3.260 0.725 ;
+        RECT 4.155 0.405 4.415 0.725 ;
   END
 END kr_hd__lsxc_2
 

@@ -95,11 +95,11 @@ module kr_hd__ipdco_2 (
     always @(notifier) iq_Q <= 1'bx;
     assign Q = pwr_ok ? iq_Q : 1'bx;
     specify
-        (posedge CLK => (Q +: D)) = (0.3684, 0.2536);
-        $setup(D, posedge CLK, 0.0000, notifier);  // Liberty: -0.0229 ns
-        $hold(posedge CLK, D, 0.1356, notifier);
-        $width(posedge CLK, 0.2072, 0, notifier);
-        $width(negedge CLK, 0.3104, 0, notifier);
+        (posedge CLK => (Q +: D)) = (0.3771, 0.2551);
+        $setup(D, posedge CLK, 0.0000, notifier);  // Liberty: -0.0196 ns
+        $hold(posedge CLK, D, 0.1422, notifier);
+        $width(posedge CLK, 0.2146, 0, notifier);
+        $width(negedge CLK, 0.3233, 0, notifier);
     endspecify
 endmodule
 `endcelldefine
@@ -172,8 +172,8 @@ module kr_hd__isoand_1 (
 `endif
     assign X = pwr_ok ? (A & SLEEP_B) : 1'bx;
     specify
-        (A +=> X) = (0.1376, 0.1835);
-        (SLEEP_B +=> X) = (0.1337, 0.1635);
+        (A +=> X) = (0.1424, 0.1869);
+        (SLEEP_B +=> X) = (0.1350, 0.1622);
     endspecify
 endmodule
 `endcelldefine
@@ -282,7 +282,7 @@ module kr_hd__lsxc_1 (
 `endif
     assign X = pwr_ok ? (A) : 1'bx;
     specify
-        (A +=> X) = (0.2365, 0.7722);
+        (A +=> X) = (0.2744, 0.8386);
     endspecify
 endmodule
 `endcelldefine
@@ -314,7 +314,7 @@ module kr_hd__lsxc_2 (
 `endif
     assign X = pwr_ok ? (A) : 1'bx;
     specify
-        (A +=> X) = (0.2776, 0.7579);
+        (A +=> X) = (0.3164, 0.9463);
     endspecify
 endmodule
 `endcelldefine
@@ -346,7 +346,47 @@ module kr_hd__lscm_1 (
 `endif
     assign X = pwr_ok ? (A) : 1'bx;
     specify
-        (A +=> X) = (0.4251, 0.8558);
+        (A +=> X) = (0.4222, 0.7662);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module kr_hd__ipdco_1 (
+    Q,
+    D,
+    CLK
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output Q;
+    input D;
+    input CLK;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+    wire pwr_ok = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    wire pwr_ok = 1'b1;
+`endif
+    reg notifier;
+    reg iq_Q;
+    always @(posedge CLK) iq_Q <= D;
+    always @(notifier) iq_Q <= 1'bx;
+    assign Q = pwr_ok ? iq_Q : 1'bx;
+    specify
+        (posedge CLK => (Q +: D)) = (0.3596, 0.2824);
+        $setup(D, posedge CLK, 0.0000, notifier);  // Liberty: -0.0365 ns
+        $hold(posedge CLK, D, 0.1466, notifier);
+        $width(posedge CLK, 0.2127, 0, notifier);
+        $width(negedge CLK, 0.2883, 0, notifier);
     endspecify
 endmodule
 `endcelldefine

@@ -97,7 +97,8 @@ sources in `cells/` are designed and simulated before layout (`tests/test_prelay
   sites more than the kit's `lpflow_inputisolatch_1`; characterised as a latch,
   docs/characterisation.md) are in the library. In the test block the latch's enable comes
   from a register on the falling clock edge (keeperroute/block/gen.py).
-- Pulsed flip-flops: `kr_hd__ipdco_1` (12.88 um), `kr_hd__ipdco_2` (13.34 um) and
+- Pulsed flip-flops: `kr_hd__ipdco_1` (13.80 um), `kr_hd__ipdco_2` (14.72 um; both grew
+  when their precharge pfet MP1 went from 0.65 to 1.0 um for ss -40 C) and
   `kr_hd__ipdcopcs_4` (14.72 um) are in the library. The synthesiser tries several
   placements (restart seeds, keepers sharing diffusion with pfet_01v8 or not, finger caps)
   and keeps the narrowest that routes with its dynamic nodes under 16 um of wire (a 14.26 um
@@ -113,7 +114,7 @@ sources in `cells/` are designed and simulated before layout (`tests/test_prelay
   capture a 1 there -- no sizing fixes it and the circuit change found does not fit the
   width (`docs/flipflops.md`, "The slow-cold corner"); `make corners` fails and says so.
 - Two-supply cells: `keeperroute/island.py` lays out the VDDL island (below).
-  kr_hd__lsxc_1 (10.12 um), lsxc_2 (11.50 um) and lscm_1 (12.42 um) are in the library:
+  kr_hd__lsxc_1 (9.66 um), lsxc_2 (9.66 um) and lscm_1 (11.04 um) are in the library:
   DRC-clean (Magic full and the kit deck) between taps, in the 3x3 array and beside inv_1 and
   dfxtp_1, LVS-clean with VDDL a pin of its own, characterised with VDDL at 0.95 V (the
   stated lowest VDDL; `keeperroute/char`: pg_pin per supply, is_level_shifter). isols_1

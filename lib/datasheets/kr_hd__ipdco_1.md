@@ -9,7 +9,7 @@ Implicit-pulsed data-close-to-output flip-flop (ip-DCO).
 | | |
 |---|---|
 | function | `Q = D @ posedge CLK` |
-| area | 35.0336 um^2 (12.88 x 2.72 um, 28 unithd sites) |
+| area | 37.5360 um^2 (13.80 x 2.72 um, 30 unithd sites) |
 | supplies | VPWR, VGND, VPB, VNB |
 | load of the figures | 9.21 fF (4 x drive kit inv_1 inputs) |
 | input slew of the figures | 50 ps 10-90 % (37.5 ps 20-80 %) |
@@ -18,8 +18,8 @@ Implicit-pulsed data-close-to-output flip-flop (ip-DCO).
 
 | pin | direction | C tt_027C_1v80 (fF) | C ss_125C_1v60 (fF) | related power / ground |
 |---|---|---|---|---|
-| D | input | 2.13 | 2.10 | VPWR / VGND |
-| CLK | input (clock) | 9.32 | 9.24 | VPWR / VGND |
+| D | input | 1.58 | 1.38 | VPWR / VGND |
+| CLK | input (clock) | 10.88 | 10.79 | VPWR / VGND |
 | Q | output | - | - | VPWR / VGND |
 
 ## Truth table
@@ -34,16 +34,25 @@ Implicit-pulsed data-close-to-output flip-flop (ip-DCO).
 
 | figure | tt_027C_1v80 | ss_125C_1v60 |
 |---|---|---|
-| CLK -> Q rise / fall (ps) | 347.0 / 273.3 | 487.8 / 407.9 |
-| Q transition rise / fall (ps) | 111.6 / 80.4 | 136.8 / 116.6 |
-| setup D rising / falling (ps) | -16.2 / -36.1 | -36.5 / -50.9 |
-| minimum D-to-Q: setup + clock-to-Q, worse edge (ps) | 330.8 | 451.3 |
-| hold D rising / falling (ps) | 98.7 / 136.0 | 146.4 / 203.9 |
-| minimum pulse width CLK high / low (ps) | 190.6 / 349.1 | 268.0 / 419.1 |
-| CLK max transition (ps) | 540.5 | 1034.9 |
-| energy per CLK cycle, D=1, Q=1 held (fJ) | 136.8 | 104.5 |
-| energy per CLK cycle, D=0, Q=0 held (fJ) | 37.0 | 29.7 |
-| energy per D toggle pair, CLK low (fJ) | 4.8 | 5.5 |
-| leakage mean / max over states (nW) | 0.800 / 1.208 | 13.115 / 18.481 |
+| CLK -> Q rise / fall (ps) | 359.6 / 282.4 | 504.7 / 424.4 |
+| Q transition rise / fall (ps) | 111.0 / 80.2 | 136.5 / 116.8 |
+| setup D rising / falling (ps) | -36.5 / -39.3 | -62.8 / -55.7 |
+| minimum D-to-Q: setup + clock-to-Q, worse edge (ps) | 323.1 | 441.9 |
+| hold D rising / falling (ps) | 125.3 / 146.6 | 180.8 / 220.6 |
+| minimum pulse width CLK high / low (ps) | 212.7 / 288.3 | 299.4 / 395.2 |
+| CLK max transition (ps) | 783.4 | 1500.0 |
+| energy per CLK cycle, D=1, Q=1 held (fJ) | 140.6 | 110.7 |
+| energy per CLK cycle, D=0, Q=0 held (fJ) | 44.6 | 36.1 |
+| energy per D toggle pair, CLK low (fJ) | 6.8 | 7.8 |
+| leakage mean / max over states (nW) | 0.885 / 1.208 | 14.140 / 18.503 |
+
+## Keeper noise margins
+
+Static noise margin of each keeper-held / dynamic node (annotation roles dynamic, keeper): the DC voltage forced on the node, from its held value, before the held value is lost (keeperroute/char/margins.py); the worst held state.  Every corner: `lib/margins_corners.md` (make corners).
+
+| node | tt_027C_1v80 (mV) | ss_125C_1v60 (mV) | worst state (tt_027C_1v80) |
+|---|---|---|---|
+| X | 852 | 816 | D=1, CLK=1, stored 1: restoring current reverses |
+| QI | 852 | 819 | D=0, CLK=0, stored 0: restoring current reverses |
 
 Conditions: `docs/characterisation.md`; full tables: `lib/liberty/`.

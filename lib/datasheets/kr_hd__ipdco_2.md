@@ -9,7 +9,7 @@ Implicit-pulsed data-close-to-output flip-flop (ip-DCO).
 | | |
 |---|---|
 | function | `Q = D @ posedge CLK` |
-| area | 36.2848 um^2 (13.34 x 2.72 um, 29 unithd sites) |
+| area | 40.0384 um^2 (14.72 x 2.72 um, 32 unithd sites) |
 | supplies | VPWR, VGND, VPB, VNB |
 | load of the figures | 18.42 fF (4 x drive kit inv_1 inputs) |
 | input slew of the figures | 50 ps 10-90 % (37.5 ps 20-80 %) |
@@ -18,8 +18,8 @@ Implicit-pulsed data-close-to-output flip-flop (ip-DCO).
 
 | pin | direction | C tt_027C_1v80 (fF) | C ss_125C_1v60 (fF) | related power / ground |
 |---|---|---|---|---|
-| D | input | 1.49 | 1.43 | VPWR / VGND |
-| CLK | input (clock) | 10.79 | 10.63 | VPWR / VGND |
+| D | input | 1.42 | 1.48 | VPWR / VGND |
+| CLK | input (clock) | 10.25 | 10.09 | VPWR / VGND |
 | Q | output | - | - | VPWR / VGND |
 
 ## Truth table
@@ -34,17 +34,17 @@ Implicit-pulsed data-close-to-output flip-flop (ip-DCO).
 
 | figure | tt_027C_1v80 | ss_125C_1v60 |
 |---|---|---|
-| CLK -> Q rise / fall (ps) | 368.4 / 253.6 | 518.3 / 375.2 |
-| Q transition rise / fall (ps) | 106.1 / 72.7 | 132.8 / 105.3 |
-| setup D rising / falling (ps) | -22.9 / -36.0 | -46.4 / -50.8 |
-| minimum D-to-Q: setup + clock-to-Q, worse edge (ps) | 345.4 | 471.9 |
-| hold D rising / falling (ps) | 99.9 / 135.6 | 147.9 / 205.1 |
-| minimum pulse width CLK high / low (ps) | 207.2 / 310.4 | 293.8 / 419.1 |
+| CLK -> Q rise / fall (ps) | 377.1 / 255.1 | 533.0 / 377.2 |
+| Q transition rise / fall (ps) | 106.2 / 73.0 | 132.9 / 105.4 |
+| setup D rising / falling (ps) | -19.6 / -36.4 | -41.9 / -51.2 |
+| minimum D-to-Q: setup + clock-to-Q, worse edge (ps) | 357.5 | 491.1 |
+| hold D rising / falling (ps) | 96.5 / 142.2 | 144.4 / 211.8 |
+| minimum pulse width CLK high / low (ps) | 214.6 / 323.3 | 308.6 / 435.7 |
 | CLK max transition (ps) | 650.7 | 1135.5 |
-| energy per CLK cycle, D=1, Q=1 held (fJ) | 129.0 | 101.8 |
-| energy per CLK cycle, D=0, Q=0 held (fJ) | 40.1 | 32.6 |
-| energy per D toggle pair, CLK low (fJ) | 6.4 | 7.5 |
-| leakage mean / max over states (nW) | 1.341 / 1.780 | 20.356 / 26.881 |
+| energy per CLK cycle, D=1, Q=1 held (fJ) | 133.5 | 105.0 |
+| energy per CLK cycle, D=0, Q=0 held (fJ) | 38.3 | 31.2 |
+| energy per D toggle pair, CLK low (fJ) | 6.7 | 7.7 |
+| leakage mean / max over states (nW) | 1.341 / 1.780 | 20.367 / 26.912 |
 
 ## Keeper noise margins
 
@@ -52,7 +52,7 @@ Static noise margin of each keeper-held / dynamic node (annotation roles dynamic
 
 | node | tt_027C_1v80 (mV) | ss_125C_1v60 (mV) | worst state (tt_027C_1v80) |
 |---|---|---|---|
-| X | 848 | 816 | D=1, CLK=1, stored 1: restoring current reverses |
-| QI | 881 | 786 | D=1, CLK=0, stored 0: restoring current reverses |
+| X | 851 | 815 | D=0, CLK=1, stored 1: restoring current reverses |
+| QI | 881 | 786 | D=0, CLK=0, stored 0: restoring current reverses |
 
 Conditions: `docs/characterisation.md`; full tables: `lib/liberty/`.

@@ -19,8 +19,8 @@ AND isolation clamp, X = A & SLEEP_B.
 
 | pin | direction | C tt_027C_1v80 (fF) | C ss_125C_1v60 (fF) | related power / ground |
 |---|---|---|---|---|
-| A | input | 2.03 | 1.95 | VPWR / VGND |
-| SLEEP_B | input | 2.39 | 2.34 | VPWR / VGND |
+| A | input | 2.32 | 2.26 | VPWR / VGND |
+| SLEEP_B | input | 2.08 | 2.04 | VPWR / VGND |
 | X | output | - | - | VPWR / VGND |
 
 ## Truth table
@@ -36,12 +36,12 @@ AND isolation clamp, X = A & SLEEP_B.
 
 | figure | tt_027C_1v80 | ss_125C_1v60 |
 |---|---|---|
-| A -> X rise / fall (ps) | 137.6 / 183.5 | 194.7 / 258.7 |
-| X transition rise / fall (ps) | 106.7 / 70.5 | 138.1 / 105.4 |
-| internal energy A -> X rise / fall (fJ) | 25.1 / 0.9 | 20.1 / 0.9 |
-| SLEEP_B -> X rise / fall (ps) | 133.7 / 163.5 | 187.1 / 232.8 |
-| X transition rise / fall (ps) | 106.6 / 69.2 | 138.2 / 103.6 |
-| internal energy SLEEP_B -> X rise / fall (fJ) | 25.0 / -1.8 | 20.0 / -1.1 |
-| leakage mean / max over states (nW) | 0.131 / 0.157 | 3.164 / 3.762 |
+| A -> X rise / fall (ps) | 142.4 / 186.9 | 197.5 / 266.5 |
+| X transition rise / fall (ps) | 112.5 / 70.6 | 139.5 / 106.0 |
+| internal energy A -> X rise / fall (fJ) | 23.9 / 1.3 | 19.4 / 1.6 |
+| SLEEP_B -> X rise / fall (ps) | 135.0 / 162.2 | 183.6 / 231.6 |
+| X transition rise / fall (ps) | 112.2 / 68.4 | 139.3 / 102.8 |
+| internal energy SLEEP_B -> X rise / fall (fJ) | 24.2 / -1.8 | 19.6 / -1.1 |
+| leakage mean / max over states (nW) | 0.443 / 0.573 | 6.698 / 8.481 |
 
 Conditions: `docs/characterisation.md`; full tables: `lib/liberty/`.

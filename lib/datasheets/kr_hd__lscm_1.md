@@ -9,7 +9,7 @@ Low-to-high current-mirror level shifter, X = A.
 | | |
 |---|---|
 | function | `X = A` |
-| area | 33.7824 um^2 (12.42 x 2.72 um, 27 unithd sites) |
+| area | 30.0288 um^2 (11.04 x 2.72 um, 24 unithd sites) |
 | supplies | VPWR, VDDL, VGND, VPB, VNB |
 | load of the figures | 9.21 fF (4 x drive kit inv_1 inputs) |
 | input slew of the figures | 50 ps 10-90 % (37.5 ps 20-80 %) |
@@ -18,7 +18,7 @@ Low-to-high current-mirror level shifter, X = A.
 
 | pin | direction | C tt_027C_1v80 (fF) | C ss_125C_1v60 (fF) | related power / ground |
 |---|---|---|---|---|
-| A | input | 9.60 | 9.63 | VDDL / VGND |
+| A | input | 6.66 | 6.85 | VDDL / VGND |
 | X | output | - | - | VPWR / VGND |
 
 ## Truth table
@@ -32,9 +32,9 @@ Low-to-high current-mirror level shifter, X = A.
 
 | figure | tt_027C_1v80 | ss_125C_1v60 |
 |---|---|---|
-| A -> X rise / fall (ps) | 425.1 / 855.8 | 481.0 / 860.2 |
-| X transition rise / fall (ps) | 164.8 / 85.2 | 197.4 / 123.3 |
-| internal energy A -> X rise / fall (fJ) | 72.4 / 169.7 | 58.6 / 115.9 |
-| leakage mean / max over states (nW) | 25590.870 / 51181.686 | 16322.448 / 32642.221 |
+| A -> X rise / fall (ps) | 422.2 / 766.2 | 482.9 / 795.0 |
+| X transition rise / fall (ps) | 176.4 / 93.6 | 207.6 / 136.1 |
+| internal energy A -> X rise / fall (fJ) | 69.5 / 169.2 | 56.3 / 114.3 |
+| leakage mean / max over states (nW) | 25595.028 / 51190.002 | 16323.880 / 32645.085 |
 
 Conditions: `docs/characterisation.md`; full tables: `lib/liberty/`.

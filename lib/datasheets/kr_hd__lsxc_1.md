@@ -9,7 +9,7 @@ Low-to-high cross-coupled level shifter, X = A.
 | | |
 |---|---|
 | function | `X = A` |
-| area | 27.5264 um^2 (10.12 x 2.72 um, 22 unithd sites) |
+| area | 26.2752 um^2 (9.66 x 2.72 um, 21 unithd sites) |
 | supplies | VPWR, VDDL, VGND, VPB, VNB |
 | load of the figures | 9.21 fF (4 x drive kit inv_1 inputs) |
 | input slew of the figures | 50 ps 10-90 % (37.5 ps 20-80 %) |
@@ -18,7 +18,7 @@ Low-to-high cross-coupled level shifter, X = A.
 
 | pin | direction | C tt_027C_1v80 (fF) | C ss_125C_1v60 (fF) | related power / ground |
 |---|---|---|---|---|
-| A | input | 9.51 | 9.53 | VDDL / VGND |
+| A | input | 10.31 | 10.41 | VDDL / VGND |
 | X | output | - | - | VPWR / VGND |
 
 ## Truth table
@@ -32,9 +32,9 @@ Low-to-high cross-coupled level shifter, X = A.
 
 | figure | tt_027C_1v80 | ss_125C_1v60 |
 |---|---|---|
-| A -> X rise / fall (ps) | 236.5 / 772.2 | 270.8 / 843.2 |
-| X transition rise / fall (ps) | 119.2 / 97.2 | 143.4 / 143.0 |
-| internal energy A -> X rise / fall (fJ) | 39.3 / 17.4 | 31.4 / 15.2 |
-| leakage mean / max over states (nW) | 0.336 / 0.599 | 6.244 / 9.169 |
+| A -> X rise / fall (ps) | 274.4 / 838.6 | 353.9 / 950.5 |
+| X transition rise / fall (ps) | 126.5 / 107.5 | 162.3 / 157.8 |
+| internal energy A -> X rise / fall (fJ) | 40.8 / 18.3 | 32.6 / 16.0 |
+| leakage mean / max over states (nW) | 0.128 / 0.183 | 3.876 / 4.451 |
 
 Conditions: `docs/characterisation.md`; full tables: `lib/liberty/`.

@@ -9,7 +9,7 @@ Low-to-high cross-coupled level shifter, X = A, drive 2.
 | | |
 |---|---|
 | function | `X = A` |
-| area | 31.2800 um^2 (11.50 x 2.72 um, 25 unithd sites) |
+| area | 26.2752 um^2 (9.66 x 2.72 um, 21 unithd sites) |
 | supplies | VPWR, VDDL, VGND, VPB, VNB |
 | load of the figures | 18.42 fF (4 x drive kit inv_1 inputs) |
 | input slew of the figures | 50 ps 10-90 % (37.5 ps 20-80 %) |
@@ -18,7 +18,7 @@ Low-to-high cross-coupled level shifter, X = A, drive 2.
 
 | pin | direction | C tt_027C_1v80 (fF) | C ss_125C_1v60 (fF) | related power / ground |
 |---|---|---|---|---|
-| A | input | 8.89 | 8.93 | VDDL / VGND |
+| A | input | 11.33 | 11.16 | VDDL / VGND |
 | X | output | - | - | VPWR / VGND |
 
 ## Truth table
@@ -32,9 +32,9 @@ Low-to-high cross-coupled level shifter, X = A, drive 2.
 
 | figure | tt_027C_1v80 | ss_125C_1v60 |
 |---|---|---|
-| A -> X rise / fall (ps) | 277.6 / 757.9 | 313.9 / 869.3 |
-| X transition rise / fall (ps) | 130.2 / 114.4 | 151.8 / 165.7 |
-| internal energy A -> X rise / fall (fJ) | 58.2 / 4.2 | 46.3 / 4.8 |
-| leakage mean / max over states (nW) | 0.622 / 1.172 | 10.449 / 17.570 |
+| A -> X rise / fall (ps) | 316.4 / 946.3 | 360.0 / 1090.0 |
+| X transition rise / fall (ps) | 142.0 / 129.2 | 165.9 / 186.5 |
+| internal energy A -> X rise / fall (fJ) | 66.8 / 16.8 | 53.1 / 14.8 |
+| leakage mean / max over states (nW) | 0.622 / 1.172 | 10.451 / 17.570 |
 
 Conditions: `docs/characterisation.md`; full tables: `lib/liberty/`.
