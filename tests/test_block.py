@@ -45,9 +45,9 @@ def test_combinational_cells_are_dont_touch_flops_are_not():
         assert (i.name in text) == (not i.cell.sequential), i.name
 
 
-def test_two_supply_cell_is_refused_until_the_island_exists():
-    with pytest.raises(NotImplementedError, match="kr_hd__lsxc_1"):
-        gen.build(library_cells() + ["kr_hd__lsxc_1"])
+def test_two_supply_flip_flop_is_refused_until_the_island_exists():
+    with pytest.raises(NotImplementedError, match="kr_hd__lcipdcopcs_1"):
+        gen.build(library_cells() + ["kr_hd__lcipdcopcs_1"])
 
 
 def test_committed_case_equals_generated(tmp_path: Path):

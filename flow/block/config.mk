@@ -12,6 +12,9 @@ export SDC_FILE      = $(KR_CASE)/kr_block.sdc
 export ADDITIONAL_LEFS = $(sort $(wildcard $(KR_ROOT)/lib/lef/*.lef))
 export ADDITIONAL_LIBS = $(KR_ROOT)/lib/liberty/kr_hd__tt_027C_1v80.lib
 export ADDITIONAL_GDS  = $(foreach c,$(KR_CELLS),$(KR_ROOT)/build/gds/$(c).gds)
+# kr cells are instantiated by the block only: synthesis, the resizer and CTS (dummy loads,
+# buffers) must not pick them (the platform's own list is kept)
+export DONT_USE_CELLS += kr_hd__*
 
 # keep the combinational kr cells (remove_buffers); flip-flops stay touchable for CTS;
 # lifted while the PDN stage runs global_connect (it skips dont_touch instances)
