@@ -42,7 +42,7 @@ def test_combinational_cells_are_dont_touch_flops_are_not():
     b = gen.build()
     text = gen.dont_touch(b).split("{")[1]
     for i in b.insts:
-        assert (i.name in text) == (not i.cell.sequential), i.name
+        assert (i.name in text) == (not i.cell.sequential and not i.cell.latch), i.name
 
 
 def test_two_supply_flip_flop_is_refused_until_the_island_exists():

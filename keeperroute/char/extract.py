@@ -9,7 +9,9 @@ adjust``, ``extract all``, ``ext2sim labels on``, ``ext2sim``, ``extresist toler
 Magic tags capacitors to the substrate of nodes without a port as ``**FLOATING``; ngspice
 refuses that token, so it is removed (the capacitor itself is kept).  Magic writes the
 coupling capacitors in an order that changes from run to run (and names them in that
-order): each run of capacitor lines is sorted by its nodes and value and renumbered.  Its
+order), and names a capacitor's two nodes in either order (a clean run on another machine
+had isoand_1's "C SLEEP_B A" as "C A SLEEP_B"): the two nodes of each capacitor are put in
+order, then each run of capacitor lines is sorted by its nodes and value and renumbered.  Its
 values also move in the last printed digit from run to run (one substrate capacitor of
 the ip-DCO in about one run of 25: 0.16432f / 0.16433f), so every R and C value is
 rounded to SIG_DIGITS = 3 significant digits (at most 0.5 % per element).  So the same
@@ -58,6 +60,8 @@ def clean_netlist(text: str) -> str:
     for line in text.splitlines():
         t = line.split()
         if len(t) == 4 and re.match(r"^[RC]\d+$", t[0]):
+            if t[0][0] == "C":     # which node Magic names first changes from run to run
+                t[1:3] = sorted(t[1:3])
             line = " ".join(t[:3] + [_round_value(t[3])])
         lines.append(line)
     out: list[str] = []

@@ -68,7 +68,7 @@ Both sides Magic-RC-extracted from GDS (the kit cell from the kit's GDS into bui
 | setup (worst of D rise/fall), ps | -31 | 119 | -150 ps |
 | hold (worst of D rise/fall), ps | 138 | -34 | +172 ps |
 | clock energy / cycle, D constant (mean of 0, 1), fJ | 85.7 | 41.7 | +105% (worse) |
-| clock energy / cycle, D toggling every cycle, fJ | 147.3 | 94.2 | +56% (worse) |
+| clock energy / cycle, D toggling every cycle, fJ | 147.4 | 94.2 | +57% (worse) |
 | leakage (mean of states), pW | 1341 | 15.4 | +8613% (worse) |
 | area, um2 | 40.04 | 20.02 | +100% (worse) |
 
@@ -82,7 +82,7 @@ Minimum D-to-Q at D-to-CLK offset (ps): ours D fall 205 at -37, D rise 337 at -5
 | clock-to-Q (worst of Q rise/fall), ps | 333 | 370 | -10% (better) |
 | setup (worst of D rise/fall), ps | -51 | 119 | -170 ps |
 | hold (worst of D rise/fall), ps | 148 | -34 | +182 ps |
-| clock energy / cycle, D constant (mean of 0, 1), fJ | 71.7 | 41.7 | +72% (worse) |
+| clock energy / cycle, D constant (mean of 0, 1), fJ | 71.8 | 41.7 | +72% (worse) |
 | clock energy / cycle, D toggling every cycle, fJ | 147.7 | 94.2 | +57% (worse) |
 | leakage (mean of states), pW | 2621 | 15.4 | +16929% (worse) |
 | area, um2 | 40.04 | 20.02 | +100% (worse) |

@@ -42,7 +42,7 @@ Implicit-pulsed data-close-to-output flip-flop (ip-DCO).
 | minimum pulse width CLK high / low (ps) | 212.7 / 288.3 | 299.4 / 395.2 |
 | CLK max transition (ps) | 783.4 | 1500.0 |
 | energy per CLK cycle, D=1, Q=1 held (fJ) | 140.6 | 110.7 |
-| energy per CLK cycle, D=0, Q=0 held (fJ) | 44.6 | 36.1 |
+| energy per CLK cycle, D=0, Q=0 held (fJ) | 44.7 | 36.1 |
 | energy per D toggle pair, CLK low (fJ) | 6.8 | 7.8 |
 | leakage mean / max over states (nW) | 0.885 / 1.208 | 14.140 / 18.503 |
 

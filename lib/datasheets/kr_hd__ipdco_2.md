@@ -19,7 +19,7 @@ Implicit-pulsed data-close-to-output flip-flop (ip-DCO).
 | pin | direction | C tt_027C_1v80 (fF) | C ss_125C_1v60 (fF) | related power / ground |
 |---|---|---|---|---|
 | D | input | 1.42 | 1.48 | VPWR / VGND |
-| CLK | input (clock) | 10.25 | 10.09 | VPWR / VGND |
+| CLK | input (clock) | 10.24 | 10.09 | VPWR / VGND |
 | Q | output | - | - | VPWR / VGND |
 
 ## Truth table
